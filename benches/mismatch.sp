@@ -1,0 +1,45 @@
+CHORAL mismatch: residual at 2 nA after trim, on the short column at the recorded typical code
+* Frame 1 memorizes 2 nA and integrates with the beam off; frame 2 integrates a 2 nA beam after
+* a dark memorize, which scales the residual.
+
+.include $ROOT/spice/column_short.spice
+.include $ROOT/spice/trim_codes.spice
+.include $ROOT/benches/phases.inc
+.include $ROOT/benches/reference.inc
+.include $ROOT/benches/idle_short.inc
+
+.param ambient=2n beam=2n idle_ambient=2n
+.param code={trim_code_tt}
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vphoto vphoto 0 {vdd}
+
+* TRIM CODE AND POWER-DOWN
+vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
+vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim3 trim3 0 {vdd*floor(code/8)}
+vpd pd 0 0
+
+* SHORT COLUMN
+xcolumn vdda 0 iref pd ph_rst ph_sub ph_samp ph_selj ph_sel ph_sh trim0 trim1 trim2 trim3 out
++ x0 x1 x2 x3 column_short
+cload out 0 1p
+
+* SELECTED ROW'S PHOTODIODE
+cphoto3 x3 vdda 50f
+iambient3 vphoto x3 pwl(0 {ambient} {t_frame} {ambient} {t_frame+t_edge} 0)
+ibeam3 vphoto x3 pwl(0 0 {t_frame+t_int} 0 {t_frame+t_int+t_edge} {beam} {t_frame+t_hold} {beam}
++ {t_frame+t_hold+t_edge} 0)
+
+.tran 0.1u {2*t_frame}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(xcolumn.xpixel3.int)
+run
+wrdata mismatch.dat v(out) v(xcolumn.xpixel3.int)
+.endc
+.end

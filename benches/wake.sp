@@ -1,0 +1,46 @@
+CHORAL wake: 1 ms of power-down with a held sample, then wake-up of the buffered output
+* A pixel in reset drives COL while SH is on. The sample is held, the column powers down for
+* 1 ms, and the output must come back within 1% of the sample it held before.
+
+.include $ROOT/benches/reference.inc
+.param t_shoff=20u t_seloff=22u t_down=25u t_wake=1025u t_end=1040u t_edge=5n
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vphoto vphoto 0 {vdd}
+
+* COLUMN BLOCKS
+xbias vdda 0 iref pd ib vbc vcn vrst vtrim vbn ibuf column_bias
+xload vdda 0 col vbn pd column_load
+xhold vdda 0 col hold sh sample_hold
+xbuffer vdda 0 hold out out pd ibuf buffer
+cload out 0 1p
+cwire_vrst vrst 0 150f
+* the column's 63 idle rows (INT and X, 235 fF each) load VRST
+cidle_rows vrst 0 14.8p
+cwire_ib ib 0 150f
+cwire_col col 0 150f
+
+* PIXEL DRIVING COL, IN RESET
+xpixel vdda 0 x ib vbc vcn vrst vdda 0 0 0 0 0 0 0 vdda sel col pixel
+cphoto x vdda 50f
+iphoto vphoto x 2n
+
+* CONTROLS
+vpd pd_source 0 pwl(0 0 {t_down} 0 {t_down+t_edge} {vdd} {t_wake} {vdd} {t_wake+t_edge} 0)
+vsh sh_source 0 pwl(0 {vdd} {t_shoff} {vdd} {t_shoff+t_edge} 0)
+vsel sel_source 0 pwl(0 {vdd} {t_seloff} {vdd} {t_seloff+t_edge} 0)
+rpd pd_source pd 1k
+rsh sh_source sh 1k
+rsel sel_source sel 1k
+
+.tran 0.1u {t_end}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(hold) v(col) i(vdda)
+run
+wrdata wake.dat v(out) v(hold) v(col) i(vdda)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurement, trim procedure and frame timing for the CHORAL column slice."""

@@ -1,0 +1,208 @@
+"""Figures of the plain-deck benches, taken from the tables that each deck writes.
+
+    python3 -m choral.post BENCH [--folder DIR]
+
+reads DIR/BENCH.dat (DIR defaults to $SIGNOFF_DIR) and prints its figures as
+"name = value" lines. A table that is missing or garbled, or a figure that cannot be
+taken, ends the command with a non-zero status and prints no figure.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import measure
+from .phases import Frame
+from .waveform import WaveformError, read
+
+US = 1e-6
+
+# Instants of the memorize and wake decks (their .param lines hold the same values)
+MEMORIZE = {"t_mem": 2e-6, "t_step": 152e-6, "t_samp": 252e-6, "t_conn": 253e-6, "t_end": 510e-6}
+WAKE = {"t_shoff": 20e-6, "t_seloff": 22e-6, "t_down": 25e-6, "t_wake": 1025e-6, "t_end": 1040e-6}
+POWERDOWN = {"t_down": 10e-6, "t_end": 60e-6}
+STAIRCASE = {"t_stair_start": 5e-6, "t_stair": 1.8e-6}
+STAIR_GUARD = 0.05e-6
+
+AMBIENT_MEMORIZE = 0.5e-9
+SETTLE_SHARE = 0.005
+FIRST_READ_DELAY = 2e-6
+HELD_READ_DELAY = 4e-6
+SLOPE_GUARD = (3e-6, 1e-6)
+DROOP_CYCLES = 255
+WAKE_BAND = 0.01
+
+
+def memorize(folder):
+    table = read(folder / "memorize.dat", ["time", "v(xpixel.g)"])
+    time, gate = table["time"], table["v(xpixel.g)"]
+    first = measure.value_at(time, gate, MEMORIZE["t_step"] - 1 * US)
+    second = measure.value_at(time, gate, MEMORIZE["t_samp"] - 1 * US)
+    # the gate's move for a 0.5% step of the memorized current is the settling band
+    band = abs(second - first)
+    before_step = time <= MEMORIZE["t_step"]
+    settle = measure.settle_time(time[before_step], gate[before_step], first, band, MEMORIZE["t_mem"])
+
+    held = measure.value_at(time, gate, MEMORIZE["t_conn"] + 1 * US)
+    droop = measure.value_at(time, gate, MEMORIZE["t_conn"] + (1 + DROOP_CYCLES) * US) - held
+    per_volt = SETTLE_SHARE * AMBIENT_MEMORIZE / band
+    return {
+        "settle_us": settle / US,
+        "band_uv": band * 1e6,
+        "gate_droop_uv": droop * 1e6,
+        "gate_droop_pa": droop * per_volt * 1e12,
+    }
+
+
+def wake(folder):
+    table = read(folder / "wake.dat", ["time", "v(out)", "v(hold)"])
+    time, out, hold = table["time"], table["v(out)"], table["v(hold)"]
+    before = measure.value_at(time, out, WAKE["t_down"] - 1 * US)
+    after = measure.value_at(time, out, WAKE["t_end"])
+    settle = measure.settle_time(time, out, before, WAKE_BAND * abs(before), WAKE["t_wake"])
+    # HOLD dips while the buffer's tail collapses and comes back at wake, so the droop is
+    # taken from the settled output, not from HOLD inside the power-down
+    hold_dip = measure.value_at(time, hold, WAKE["t_wake"]) - measure.value_at(time, hold, WAKE["t_down"] - 1 * US)
+    return {
+        "settle_us": settle / US,
+        "held_v": before,
+        "droop_pct": 100.0 * (after - before) / before,
+        "hold_dip_mv": hold_dip * 1e3,
+    }
+
+
+def swing(folder):
+    table = read(folder / "swing.dat", ["time", "v(col)", "v(x)", "v(xpixel.int)", "v(sweep_in)", "v(sweep_out)"])
+    frame = Frame()
+    time = table["time"]
+    window = (time >= frame.integrate_start + FIRST_READ_DELAY) & (time <= frame.hold_start)
+    if window.sum() < 5:
+        raise measure.MeasureError("too few samples in the integration window")
+    column_top = float(table["v(col)"][window].max())
+    column_bottom = float(table["v(col)"][window].min())
+    inputs, outputs = stair_ends(time, table["v(sweep_in)"], table["v(sweep_out)"])
+    ceiling = measure.tracked_ceiling(inputs, outputs, reference=0.4)
+    integration_top = measure.value_at(time, table["v(xpixel.int)"], frame.hold_start)
+    # a J branch out of headroom slows the top half of a full-scale ramp
+    middle = (frame.integrate_start + frame.hold_start) / 2
+    lower = measure.slope(time, table["v(xpixel.int)"], frame.integrate_start + SLOPE_GUARD[0], middle)
+    upper = measure.slope(time, table["v(xpixel.int)"], middle, frame.hold_start - SLOPE_GUARD[1])
+    if not lower > 0:
+        raise measure.MeasureError(f"the full-scale beam does not raise INT (slope {lower:g} V/s)")
+    x_top = measure.value_at(time, table["v(x)"], frame.hold_start)
+    return {
+        "margin_mv": (ceiling - column_top) * 1e3,
+        "ceiling_v": ceiling,
+        "col_top_v": column_top,
+        "col_bottom_v": column_bottom,
+        "int_top_v": integration_top,
+        "x_top_v": x_top,
+        "x_int_gap_mv": (integration_top - x_top) * 1e3,
+        "linearity_pct": 100.0 * abs(upper / lower - 1.0),
+    }
+
+
+def stair_ends(time, inputs, outputs):
+    """Settled input and output at the end of the reference level and of every stair."""
+    ends = [STAIRCASE["t_stair_start"] - STAIR_GUARD]
+    stair = 1
+    while STAIRCASE["t_stair_start"] + stair * STAIRCASE["t_stair"] <= time[-1]:
+        ends.append(STAIRCASE["t_stair_start"] + stair * STAIRCASE["t_stair"] - STAIR_GUARD)
+        stair += 1
+    return ([measure.value_at(time, inputs, end) for end in ends],
+            [measure.value_at(time, outputs, end) for end in ends])
+
+
+def held_steps(time, out, frames, frame=Frame()):
+    """Held output step of each frame: the held read less the read at the start of integration."""
+    steps = []
+    for index in range(frames):
+        start = index * frame.length
+        first = measure.value_at(time, out, start + frame.integrate_start + FIRST_READ_DELAY)
+        held = measure.value_at(time, out, start + frame.read_start + HELD_READ_DELAY)
+        steps.append(held - first)
+    return steps
+
+
+def integration_slope(time, signal, index, frame=Frame()):
+    start = index * frame.length
+    return measure.slope(time, signal, start + frame.integrate_start + SLOPE_GUARD[0],
+                         start + frame.hold_start - SLOPE_GUARD[1])
+
+
+def column(folder):
+    table = read(folder / "column.dat", ["time", "v(out)", "i(vdda)", "v(x63)", "v(xcolumn.xpixel63.int)"])
+    time, out = table["time"], table["v(out)"]
+    frame = Frame()
+    ambient, dark, half = held_steps(time, out, 3, frame)
+    supply = -measure.mean_over(time, table["i(vdda)"], 0.0, 3 * frame.length)
+    return {
+        "signal_error_pct": measure.signal_error_pct(ambient, dark, half),
+        "active_ua": supply / US,
+        "step_ambient_mv": ambient * 1e3,
+        "step_dark_mv": dark * 1e3,
+        "step_half_mv": half * 1e3,
+        "int_top_v": measure.value_at(time, table["v(xcolumn.xpixel63.int)"], frame.length + frame.hold_start),
+    }
+
+
+def powerdown(folder):
+    table = read(folder / "powerdown.dat", ["time", "i(vdda)", "i(viref)"])
+    time = table["time"]
+    start, stop = POWERDOWN["t_end"] - 10 * US, POWERDOWN["t_end"]
+    supply = -measure.mean_over(time, table["i(vdda)"], start, stop)
+    reference = -measure.mean_over(time, table["i(viref)"], start, stop)
+    return {"current_ua": supply / US, "vdda_na": supply * 1e9, "iref_na": reference * 1e9}
+
+
+def mismatch(folder):
+    table = read(folder / "mismatch.dat", ["time", "v(out)"])
+    time, out = table["time"], table["v(out)"]
+    residual = integration_slope(time, out, 0)
+    reference = integration_slope(time, out, 1)
+    return {"residual_pct": measure.residual_pct(residual, reference)}
+
+
+BENCHES = {
+    "memorize": memorize,
+    "wake": wake,
+    "swing": swing,
+    "column": column,
+    "powerdown": powerdown,
+    "mismatch": mismatch,
+}
+
+
+def operating_point_fell_back(log_text):
+    """True where ngspice gave up on the operating point and ran its transient fallback."""
+    return "transient op started" in log_text.lower()
+
+
+def check_log(folder):
+    log = folder / "run.log"
+    if log.is_file() and operating_point_fell_back(log.read_text(errors="replace")):
+        raise measure.MeasureError("the operating point failed and ngspice fell back to a transient one")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    options = parser.parse_args(argv)
+    if not options.folder:
+        print("post: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        check_log(Path(options.folder))
+        figures = BENCHES[options.bench](Path(options.folder))
+    except (WaveformError, measure.MeasureError) as error:
+        print(f"post {options.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

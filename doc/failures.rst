@@ -1,0 +1,55 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and the fix. Figures are from schematic runs in
+scratch decks unless a bench is named.
+
+Pixel and phase driver
+----------------------
+
+- **Slow trim lines.** DUMF first came through an always-on pass gate straight from PH_SAMP, which
+  also gated the DUM pull-ups. DUM rose 2.2 ns after SAMP fell, with a 1.7 ns edge, because the
+  5 ns input edge was not sharpened and the lvt pull-up sourced from VTRIM only turns on once its
+  gate is below about 0.2 V. Fixed with an inverter first, then a buffer and pass-gate pair, then
+  the line stage (three stages on both paths).
+- **Late DUMF.** Widening the DUM pull-ups (W 8 to 12) loaded the shared SAMP copy and pushed
+  DUMF 0.2 to 0.3 ns late. Fixed by enlarging the stage that drives the copy (1/2).
+- **Typical code off 7.** Switch widths of 2.3 and 2.2 um gave typical codes of 7.7 and 7.6. The
+  split of the switch's channel charge between X and G depends on the driver's edge, so the switch
+  width must be retuned whenever the driver changes. 2.1 um gives 7.06 with ideal biases.
+- **Reset too weak at ss.** An nfet_01v8 RST (1/0.15) left INT at 0.918 V instead of 0.95 V at the
+  end of the 1 us connect phase, because X shares its charge with INT and RST sits in
+  subthreshold (0.67 V of gate drive after body effect). W = 2 gave 0.939 V. RST is an
+  nfet_01v8_lvt 1/0.35, which gives 0.950 V.
+- **Precharge stops short of VRST.** At the end of precharge G reaches 0.90 V (tt) and 0.70 V (ss),
+  because M1 draws 0.6 uA through RST, SUB and the switch. G is still above its memorized level,
+  so memorization still approaches from above. Kept as it is.
+- **Ideal COL sink in a scratch bench.** An ideal 1 uA sink drove COL to -0.5 V with SEL off.
+  Replaced by an nfet mirror sink (benches never use an ideal sink on a node that can float).
+
+Column bias and column load
+---------------------------
+
+- **pfet ratios set by width.** A 10:1 J mirror (W 5 against 0.5) gave 1.25:1, and a 20:1 output
+  stage gave 4.3:1, which put a 34 mV offset and a 46 mV droop at 2 uA on VRST. pfet_01v8 has a
+  strong narrow-width effect (about 130 mV of Vsg between W = 0.5 and 5 at the same current
+  density), and ``nf`` does not help because the model's threshold term uses the total width.
+  Fixed with repeated identical instances, or ratios set by nfets or by length.
+- **Model bin at ss.** W = 0.42 with L = 20 stops the ss simulation ("Pclm is not positive") for
+  both nfet and pfet. Lengths stay at 8 um or less at that width.
+- **VRST reference.** A pure VDD ratio would have to be exactly 5/9 to meet both the tt and the ss
+  windows, and a reference built from device voltages alone rises at ss, the wrong way. Fixed with
+  an lvt pfet string between VDD and an nfet diode, which gives (VDD + 2 Vgs)/3.
+- **VTRIM tracking.** Two equal nfet diodes (8/0.5) tracked the segment threshold poorly at ff.
+  Replaced by a copy of M1 at its current density under a copy of a trim segment, so VTRIM sits a
+  segment's threshold above the memory gate.
+- **Ideal current source in power-down.** An ideal 7 nA source on the memory replica rose to
+  146 V in power-down and stopped the transient. Benches use pfet mirrors for such currents.
+
+Measurement
+-----------
+
+- **Repeated instants in the tables.** The trim decks first ran without ``numdgt`` set, so wrdata
+  printed six digits and breakpoints 5 ns apart came out as repeated instants; the reader refused
+  the table as garbled. The trim decks now set ``numdgt=12``, and the reader keeps the later of two
+  rows printed at the same instant but still refuses time that goes back.

@@ -1,0 +1,404 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -700 -400 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -700 -360 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -700 -320 0 0 {name=p3 lab=VTRIM}
+C {ipin.sym} -700 -280 0 0 {name=p4 lab=PH_RST}
+C {ipin.sym} -700 -240 0 0 {name=p5 lab=PH_SUB}
+C {ipin.sym} -700 -200 0 0 {name=p6 lab=PH_SAMP}
+C {ipin.sym} -700 -160 0 0 {name=p7 lab=PH_SELJ}
+C {ipin.sym} -700 -120 0 0 {name=p8 lab=PH_SEL}
+C {ipin.sym} -700 -80 0 0 {name=p9 lab=PH_SH}
+C {ipin.sym} -700 -40 0 0 {name=p10 lab=TRIM0}
+C {ipin.sym} -700 0 0 0 {name=p11 lab=TRIM1}
+C {ipin.sym} -700 40 0 0 {name=p12 lab=TRIM2}
+C {ipin.sym} -700 80 0 0 {name=p13 lab=TRIM3}
+C {opin.sym} -700 120 0 1 {name=p14 lab=RST}
+C {opin.sym} -700 160 0 1 {name=p15 lab=SUB_N}
+C {opin.sym} -700 200 0 1 {name=p16 lab=SAMP}
+C {opin.sym} -700 240 0 1 {name=p17 lab=DUMF}
+C {opin.sym} -700 280 0 1 {name=p18 lab=DUM0}
+C {opin.sym} -700 320 0 1 {name=p19 lab=DUM1}
+C {opin.sym} -700 360 0 1 {name=p20 lab=DUM2}
+C {opin.sym} -700 400 0 1 {name=p21 lab=DUM3}
+C {opin.sym} -700 440 0 1 {name=p22 lab=SELJ_N}
+C {opin.sym} -700 480 0 1 {name=p23 lab=SEL}
+C {opin.sym} -700 520 0 1 {name=p24 lab=SH}
+T {SAMPLE EDGE} -300 -500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -400 0 0 {name=MAP W=0.84 L=0.15 nf=1 mult=1
+ad=0.2436 pd=2.26 as=0.2436 ps=2.26
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 -430 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} -220 -400 0 0 {name=l26 lab=PH_SAMP}
+C {lab_pin.sym} -180 -370 0 1 {name=l27 lab=SAMP_N}
+C {lab_pin.sym} -180 -400 0 1 {name=l28 lab=VDD}
+T {sharpens the input edge} -110 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -300 0 0 {name=MAN W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 -330 0 1 {name=l29 lab=SAMP_N}
+C {lab_pin.sym} -220 -300 0 0 {name=l30 lab=PH_SAMP}
+C {lab_pin.sym} -180 -270 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} -180 -300 0 1 {name=l32 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=MBP W=2 L=0.15 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -430 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 80 -400 0 0 {name=l34 lab=SAMP_N}
+C {lab_pin.sym} 120 -370 0 1 {name=l35 lab=SAMP_COPY}
+C {lab_pin.sym} 120 -400 0 1 {name=l36 lab=VDD}
+T {drives DUMF and the four trim gates} 190 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=MBN W=1 L=0.15 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -330 0 1 {name=l37 lab=SAMP_COPY}
+C {lab_pin.sym} 80 -300 0 0 {name=l38 lab=SAMP_N}
+C {lab_pin.sym} 120 -270 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 120 -300 0 1 {name=l40 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -150 0 0 {name=MPN W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -180 0 1 {name=l41 lab=SAMP_N}
+C {lab_pin.sym} 80 -150 0 0 {name=l42 lab=VDD}
+C {lab_pin.sym} 120 -120 0 1 {name=l43 lab=SAMP_N_PASS}
+C {lab_pin.sym} 120 -150 0 1 {name=l44 lab=VSS}
+T {always-on pass gate in place of an inverter, matches the delay of MB} 190 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -50 0 0 {name=MPP W=0.84 L=0.15 nf=1 mult=1
+ad=0.2436 pd=2.26 as=0.2436 ps=2.26
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -80 0 1 {name=l45 lab=SAMP_N_PASS}
+C {lab_pin.sym} 80 -50 0 0 {name=l46 lab=VSS}
+C {lab_pin.sym} 120 -20 0 1 {name=l47 lab=SAMP_N}
+C {lab_pin.sym} 120 -50 0 1 {name=l48 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MCP W=1.0 L=0.15 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -430 0 1 {name=l49 lab=VDD}
+C {lab_pin.sym} 380 -400 0 0 {name=l50 lab=SAMP_N_PASS}
+C {lab_pin.sym} 420 -370 0 1 {name=l51 lab=SAMP}
+C {lab_pin.sym} 420 -400 0 1 {name=l52 lab=VDD}
+T {SAMP falls through MCN, 0.42 ns into the row line} 490 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MCN W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -330 0 1 {name=l53 lab=SAMP}
+C {lab_pin.sym} 380 -300 0 0 {name=l54 lab=SAMP_N_PASS}
+C {lab_pin.sym} 420 -270 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 420 -300 0 1 {name=l56 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -150 0 0 {name=MDP W=1.0 L=0.15 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -180 0 1 {name=l57 lab=VDD}
+C {lab_pin.sym} 380 -150 0 0 {name=l58 lab=SAMP_COPY}
+C {lab_pin.sym} 420 -120 0 1 {name=l59 lab=DUMF}
+C {lab_pin.sym} 420 -150 0 1 {name=l60 lab=VDD}
+T {DUMF rises through MDP, three stages like SAMP} 490 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -50 0 0 {name=MDN W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -80 0 1 {name=l61 lab=DUMF}
+C {lab_pin.sym} 380 -50 0 0 {name=l62 lab=SAMP_COPY}
+C {lab_pin.sym} 420 -20 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 420 -50 0 1 {name=l64 lab=VSS}
+T {TRIM GATES} 700 -500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MT0P W=0.84 L=0.15 nf=1 mult=1
+ad=0.2436 pd=2.26 as=0.2436 ps=2.26
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -430 0 1 {name=l65 lab=VDD}
+C {lab_pin.sym} 780 -400 0 0 {name=l66 lab=TRIM0}
+C {lab_pin.sym} 820 -370 0 1 {name=l67 lab=TRIM0_N}
+C {lab_pin.sym} 820 -400 0 1 {name=l68 lab=VDD}
+T {static} 890 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MT0N W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -330 0 1 {name=l69 lab=TRIM0_N}
+C {lab_pin.sym} 780 -300 0 0 {name=l70 lab=TRIM0}
+C {lab_pin.sym} 820 -270 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 820 -300 0 1 {name=l72 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -150 0 0 {name=MU0 W=8 L=0.35 nf=1 mult=1
+ad=2.32 pd=16.58 as=2.32 ps=16.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 -180 0 1 {name=l73 lab=PULL0}
+C {lab_pin.sym} 780 -150 0 0 {name=l74 lab=TRIM0_N}
+C {lab_pin.sym} 820 -120 0 1 {name=l75 lab=VTRIM}
+C {lab_pin.sym} 820 -150 0 1 {name=l76 lab=VDD}
+T {W=8: DUM rises 0.17 ns after SAMP falls} 890 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -50 0 0 {name=MV0 W=8 L=0.35 nf=1 mult=1
+ad=2.32 pd=16.58 as=2.32 ps=16.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 -80 0 1 {name=l77 lab=DUM0}
+C {lab_pin.sym} 780 -50 0 0 {name=l78 lab=SAMP_COPY}
+C {lab_pin.sym} 820 -20 0 1 {name=l79 lab=PULL0}
+C {lab_pin.sym} 820 -50 0 1 {name=l80 lab=VDD}
+T {same size as MU} 890 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 50 0 0 {name=MW0 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 20 0 1 {name=l81 lab=DUM0}
+C {lab_pin.sym} 780 50 0 0 {name=l82 lab=SAMP_COPY}
+C {lab_pin.sym} 820 80 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 820 50 0 1 {name=l84 lab=VSS}
+T {pull-down} 890 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 50 0 0 {name=MX0 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 20 0 1 {name=l85 lab=DUM0}
+C {lab_pin.sym} 980 50 0 0 {name=l86 lab=TRIM0_N}
+C {lab_pin.sym} 1020 80 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 1020 50 0 1 {name=l88 lab=VSS}
+T {holds an unused segment low} 1090 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=MT1P W=0.84 L=0.15 nf=1 mult=1
+ad=0.2436 pd=2.26 as=0.2436 ps=2.26
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -430 0 1 {name=l89 lab=VDD}
+C {lab_pin.sym} 1280 -400 0 0 {name=l90 lab=TRIM1}
+C {lab_pin.sym} 1320 -370 0 1 {name=l91 lab=TRIM1_N}
+C {lab_pin.sym} 1320 -400 0 1 {name=l92 lab=VDD}
+T {static} 1390 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=MT1N W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -330 0 1 {name=l93 lab=TRIM1_N}
+C {lab_pin.sym} 1280 -300 0 0 {name=l94 lab=TRIM1}
+C {lab_pin.sym} 1320 -270 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 1320 -300 0 1 {name=l96 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -150 0 0 {name=MU1 W=8 L=0.35 nf=1 mult=1
+ad=2.32 pd=16.58 as=2.32 ps=16.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1320 -180 0 1 {name=l97 lab=PULL1}
+C {lab_pin.sym} 1280 -150 0 0 {name=l98 lab=TRIM1_N}
+C {lab_pin.sym} 1320 -120 0 1 {name=l99 lab=VTRIM}
+C {lab_pin.sym} 1320 -150 0 1 {name=l100 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -50 0 0 {name=MV1 W=8 L=0.35 nf=1 mult=1
+ad=2.32 pd=16.58 as=2.32 ps=16.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1320 -80 0 1 {name=l101 lab=DUM1}
+C {lab_pin.sym} 1280 -50 0 0 {name=l102 lab=SAMP_COPY}
+C {lab_pin.sym} 1320 -20 0 1 {name=l103 lab=PULL1}
+C {lab_pin.sym} 1320 -50 0 1 {name=l104 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 50 0 0 {name=MW1 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 20 0 1 {name=l105 lab=DUM1}
+C {lab_pin.sym} 1280 50 0 0 {name=l106 lab=SAMP_COPY}
+C {lab_pin.sym} 1320 80 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 1320 50 0 1 {name=l108 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 50 0 0 {name=MX1 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 20 0 1 {name=l109 lab=DUM1}
+C {lab_pin.sym} 1480 50 0 0 {name=l110 lab=TRIM1_N}
+C {lab_pin.sym} 1520 80 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 1520 50 0 1 {name=l112 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MT2P W=0.84 L=0.15 nf=1 mult=1
+ad=0.2436 pd=2.26 as=0.2436 ps=2.26
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -430 0 1 {name=l113 lab=VDD}
+C {lab_pin.sym} 1780 -400 0 0 {name=l114 lab=TRIM2}
+C {lab_pin.sym} 1820 -370 0 1 {name=l115 lab=TRIM2_N}
+C {lab_pin.sym} 1820 -400 0 1 {name=l116 lab=VDD}
+T {static} 1890 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=MT2N W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -330 0 1 {name=l117 lab=TRIM2_N}
+C {lab_pin.sym} 1780 -300 0 0 {name=l118 lab=TRIM2}
+C {lab_pin.sym} 1820 -270 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 1820 -300 0 1 {name=l120 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -150 0 0 {name=MU2 W=8 L=0.35 nf=1 mult=1
+ad=2.32 pd=16.58 as=2.32 ps=16.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 -180 0 1 {name=l121 lab=PULL2}
+C {lab_pin.sym} 1780 -150 0 0 {name=l122 lab=TRIM2_N}
+C {lab_pin.sym} 1820 -120 0 1 {name=l123 lab=VTRIM}
+C {lab_pin.sym} 1820 -150 0 1 {name=l124 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -50 0 0 {name=MV2 W=8 L=0.35 nf=1 mult=1
+ad=2.32 pd=16.58 as=2.32 ps=16.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 -80 0 1 {name=l125 lab=DUM2}
+C {lab_pin.sym} 1780 -50 0 0 {name=l126 lab=SAMP_COPY}
+C {lab_pin.sym} 1820 -20 0 1 {name=l127 lab=PULL2}
+C {lab_pin.sym} 1820 -50 0 1 {name=l128 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 50 0 0 {name=MW2 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 20 0 1 {name=l129 lab=DUM2}
+C {lab_pin.sym} 1780 50 0 0 {name=l130 lab=SAMP_COPY}
+C {lab_pin.sym} 1820 80 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 1820 50 0 1 {name=l132 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 50 0 0 {name=MX2 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 20 0 1 {name=l133 lab=DUM2}
+C {lab_pin.sym} 1980 50 0 0 {name=l134 lab=TRIM2_N}
+C {lab_pin.sym} 2020 80 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 2020 50 0 1 {name=l136 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -400 0 0 {name=MT3P W=0.84 L=0.15 nf=1 mult=1
+ad=0.2436 pd=2.26 as=0.2436 ps=2.26
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 -430 0 1 {name=l137 lab=VDD}
+C {lab_pin.sym} 2280 -400 0 0 {name=l138 lab=TRIM3}
+C {lab_pin.sym} 2320 -370 0 1 {name=l139 lab=TRIM3_N}
+C {lab_pin.sym} 2320 -400 0 1 {name=l140 lab=VDD}
+T {static} 2390 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -300 0 0 {name=MT3N W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 -330 0 1 {name=l141 lab=TRIM3_N}
+C {lab_pin.sym} 2280 -300 0 0 {name=l142 lab=TRIM3}
+C {lab_pin.sym} 2320 -270 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 2320 -300 0 1 {name=l144 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -150 0 0 {name=MU3 W=8 L=0.35 nf=1 mult=1
+ad=2.32 pd=16.58 as=2.32 ps=16.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2320 -180 0 1 {name=l145 lab=PULL3}
+C {lab_pin.sym} 2280 -150 0 0 {name=l146 lab=TRIM3_N}
+C {lab_pin.sym} 2320 -120 0 1 {name=l147 lab=VTRIM}
+C {lab_pin.sym} 2320 -150 0 1 {name=l148 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -50 0 0 {name=MV3 W=8 L=0.35 nf=1 mult=1
+ad=2.32 pd=16.58 as=2.32 ps=16.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2320 -80 0 1 {name=l149 lab=DUM3}
+C {lab_pin.sym} 2280 -50 0 0 {name=l150 lab=SAMP_COPY}
+C {lab_pin.sym} 2320 -20 0 1 {name=l151 lab=PULL3}
+C {lab_pin.sym} 2320 -50 0 1 {name=l152 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 50 0 0 {name=MW3 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 20 0 1 {name=l153 lab=DUM3}
+C {lab_pin.sym} 2280 50 0 0 {name=l154 lab=SAMP_COPY}
+C {lab_pin.sym} 2320 80 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 2320 50 0 1 {name=l156 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 50 0 0 {name=MX3 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 20 0 1 {name=l157 lab=DUM3}
+C {lab_pin.sym} 2480 50 0 0 {name=l158 lab=TRIM3_N}
+C {lab_pin.sym} 2520 80 0 1 {name=l159 lab=VSS}
+C {lab_pin.sym} 2520 50 0 1 {name=l160 lab=VSS}
+T {ROW LINES} -300 250 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 350 0 0 {name=MR1P W=0.84 L=0.15 nf=1 mult=1
+ad=0.2436 pd=2.26 as=0.2436 ps=2.26
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 320 0 1 {name=l161 lab=VDD}
+C {lab_pin.sym} -220 350 0 0 {name=l162 lab=PH_RST}
+C {lab_pin.sym} -180 380 0 1 {name=l163 lab=RST_N}
+C {lab_pin.sym} -180 350 0 1 {name=l164 lab=VDD}
+T {first stage} -110 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 450 0 0 {name=MR1N W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 420 0 1 {name=l165 lab=RST_N}
+C {lab_pin.sym} -220 450 0 0 {name=l166 lab=PH_RST}
+C {lab_pin.sym} -180 480 0 1 {name=l167 lab=VSS}
+C {lab_pin.sym} -180 450 0 1 {name=l168 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 100 350 0 0 {name=MR2P W=1.0 L=0.15 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 320 0 1 {name=l169 lab=VDD}
+C {lab_pin.sym} 80 350 0 0 {name=l170 lab=RST_N}
+C {lab_pin.sym} 120 380 0 1 {name=l171 lab=RST}
+C {lab_pin.sym} 120 350 0 1 {name=l172 lab=VDD}
+T {row line} 190 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 450 0 0 {name=MR2N W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 420 0 1 {name=l173 lab=RST}
+C {lab_pin.sym} 80 450 0 0 {name=l174 lab=RST_N}
+C {lab_pin.sym} 120 480 0 1 {name=l175 lab=VSS}
+C {lab_pin.sym} 120 450 0 1 {name=l176 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 350 0 0 {name=MSP W=1.0 L=0.15 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 320 0 1 {name=l177 lab=VDD}
+C {lab_pin.sym} 380 350 0 0 {name=l178 lab=PH_SUB}
+C {lab_pin.sym} 420 380 0 1 {name=l179 lab=SUB_N}
+C {lab_pin.sym} 420 350 0 1 {name=l180 lab=VDD}
+T {row line} 490 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 450 0 0 {name=MSN W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 420 0 1 {name=l181 lab=SUB_N}
+C {lab_pin.sym} 380 450 0 0 {name=l182 lab=PH_SUB}
+C {lab_pin.sym} 420 480 0 1 {name=l183 lab=VSS}
+C {lab_pin.sym} 420 450 0 1 {name=l184 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 700 350 0 0 {name=MJP W=1.0 L=0.15 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 320 0 1 {name=l185 lab=VDD}
+C {lab_pin.sym} 680 350 0 0 {name=l186 lab=PH_SELJ}
+C {lab_pin.sym} 720 380 0 1 {name=l187 lab=SELJ_N}
+C {lab_pin.sym} 720 350 0 1 {name=l188 lab=VDD}
+T {row line} 790 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 450 0 0 {name=MJN W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 420 0 1 {name=l189 lab=SELJ_N}
+C {lab_pin.sym} 680 450 0 0 {name=l190 lab=PH_SELJ}
+C {lab_pin.sym} 720 480 0 1 {name=l191 lab=VSS}
+C {lab_pin.sym} 720 450 0 1 {name=l192 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 350 0 0 {name=ML1P W=0.84 L=0.15 nf=1 mult=1
+ad=0.2436 pd=2.26 as=0.2436 ps=2.26
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 320 0 1 {name=l193 lab=VDD}
+C {lab_pin.sym} 980 350 0 0 {name=l194 lab=PH_SEL}
+C {lab_pin.sym} 1020 380 0 1 {name=l195 lab=SEL_N}
+C {lab_pin.sym} 1020 350 0 1 {name=l196 lab=VDD}
+T {first stage} 1090 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 450 0 0 {name=ML1N W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 420 0 1 {name=l197 lab=SEL_N}
+C {lab_pin.sym} 980 450 0 0 {name=l198 lab=PH_SEL}
+C {lab_pin.sym} 1020 480 0 1 {name=l199 lab=VSS}
+C {lab_pin.sym} 1020 450 0 1 {name=l200 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 350 0 0 {name=ML2P W=1.0 L=0.15 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 320 0 1 {name=l201 lab=VDD}
+C {lab_pin.sym} 1280 350 0 0 {name=l202 lab=SEL_N}
+C {lab_pin.sym} 1320 380 0 1 {name=l203 lab=SEL}
+C {lab_pin.sym} 1320 350 0 1 {name=l204 lab=VDD}
+T {row line} 1390 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 450 0 0 {name=ML2N W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 420 0 1 {name=l205 lab=SEL}
+C {lab_pin.sym} 1280 450 0 0 {name=l206 lab=SEL_N}
+C {lab_pin.sym} 1320 480 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 1320 450 0 1 {name=l208 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 350 0 0 {name=MH1P W=0.84 L=0.15 nf=1 mult=1
+ad=0.2436 pd=2.26 as=0.2436 ps=2.26
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 320 0 1 {name=l209 lab=VDD}
+C {lab_pin.sym} 1580 350 0 0 {name=l210 lab=PH_SH}
+C {lab_pin.sym} 1620 380 0 1 {name=l211 lab=SH_N}
+C {lab_pin.sym} 1620 350 0 1 {name=l212 lab=VDD}
+T {first stage} 1690 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 450 0 0 {name=MH1N W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 420 0 1 {name=l213 lab=SH_N}
+C {lab_pin.sym} 1580 450 0 0 {name=l214 lab=PH_SH}
+C {lab_pin.sym} 1620 480 0 1 {name=l215 lab=VSS}
+C {lab_pin.sym} 1620 450 0 1 {name=l216 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 350 0 0 {name=MH2P W=0.84 L=0.15 nf=1 mult=1
+ad=0.2436 pd=2.26 as=0.2436 ps=2.26
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 320 0 1 {name=l217 lab=VDD}
+C {lab_pin.sym} 1880 350 0 0 {name=l218 lab=SH_N}
+C {lab_pin.sym} 1920 380 0 1 {name=l219 lab=SH}
+C {lab_pin.sym} 1920 350 0 1 {name=l220 lab=VDD}
+T {20 fF hold switch} 1990 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 450 0 0 {name=MH2N W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 420 0 1 {name=l221 lab=SH}
+C {lab_pin.sym} 1880 450 0 0 {name=l222 lab=SH_N}
+C {lab_pin.sym} 1920 480 0 1 {name=l223 lab=VSS}
+C {lab_pin.sym} 1920 450 0 1 {name=l224 lab=VSS}
