@@ -9,7 +9,7 @@ CONFIG := signoff/choral.toml
 CELLS := pixel phase_driver column_bias column_load sample_hold buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist test signoff frame trim tolerance clean
+.PHONY: all setup netlist test signoff frame trim tolerance crossings clean
 
 all: netlist
 
@@ -49,6 +49,9 @@ trim: setup netlist
 
 tolerance: setup netlist
 	$(PYTHON) -m choral.tolerance --out doc/tolerance.rst
+
+crossings: setup netlist
+	$(PYTHON) -m choral.crossings --out doc/crossings.rst
 
 clean:
 	rm -rf build spec

@@ -1,6 +1,6 @@
 CHORAL swing: a full-scale beam after a dark memorize, against the buffer's tracked input range
 * One frame with a 2 nA beam (full scale) shows X and INT together up to the top of the swing.
-* A second follower, biased by its own column_bias, climbs a staircase of 10 mV stairs, each
+* A second follower, biased by its own column_bias, climbs a staircase of 10 mV stairs up to 1.6 V, each
 * long enough to settle, for the highest input that it tracks within 1 mV of its offset at 0.4 V.
 * A DC sweep of the whole deck would need gmin stepping at every point.
 
@@ -33,7 +33,7 @@ cphoto x vdda 50f
 ibeam vphoto x pwl(0 0 {t_int} 0 {t_int+t_edge} {beam} {t_hold} {beam} {t_hold+t_edge} 0)
 
 * FOLLOWER ON A STAIRCASE
-.param t_stair_start=5u t_stair=1.8u v_stair_start=0.6 v_stair=10m
+.param t_stair_start=5u t_stair=1.1u v_stair_start=0.6 v_stair=10m
 bsweep sweep_source 0 v = time < t_stair_start ? 0.4 :
 + v_stair_start + v_stair*floor((time - t_stair_start)/t_stair)
 rsweep sweep_source sweep_in 1k

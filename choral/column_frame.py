@@ -24,11 +24,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--config", default="signoff/choral.toml")
     parser.add_argument("--plot", default="doc/plots/column_frame.png")
+    parser.add_argument("--reuse", action="store_true", help="plot the last run's table without simulating")
     options = parser.parse_args(argv)
 
-    result = subprocess.run(["signoff", "sim", options.config, "column", "--corner", "tt"], cwd=ROOT)
-    if result.returncode != 0:
-        return result.returncode
+    if not options.reuse:
+        result = subprocess.run(["signoff", "sim", options.config, "column", "--corner", "tt"], cwd=ROOT)
+        if result.returncode != 0:
+            return result.returncode
     tables = sorted((ROOT / "build" / "signoff").glob("*column*/**/column.dat"),
                     key=lambda path: path.stat().st_mtime)
     if not tables:

@@ -22,7 +22,7 @@ US = 1e-6
 MEMORIZE = {"t_mem": 2e-6, "t_step": 152e-6, "t_samp": 252e-6, "t_conn": 253e-6, "t_end": 510e-6}
 WAKE = {"t_shoff": 20e-6, "t_seloff": 22e-6, "t_down": 25e-6, "t_wake": 1025e-6, "t_end": 1040e-6}
 POWERDOWN = {"t_down": 10e-6, "t_end": 60e-6}
-STAIRCASE = {"t_stair_start": 5e-6, "t_stair": 1.8e-6}
+STAIRCASE = {"t_stair_start": 5e-6, "t_stair": 1.1e-6}
 STAIR_GUARD = 0.05e-6
 
 AMBIENT_MEMORIZE = 0.5e-9

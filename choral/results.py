@@ -43,7 +43,7 @@ def main(argv=None):
 
     table = Path(options.table) if options.table else find_table()
     lines = Path(options.log).read_text().strip().splitlines()
-    verdict = lines[-1].strip() if lines else ""
+    verdict = " ".join(lines[-1].split()[:2]) if lines else ""
     if not verdict.startswith("SIGNOFF "):
         print(f"results: the log {options.log} does not end in a verdict", file=sys.stderr)
         return 1

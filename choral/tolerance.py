@@ -3,8 +3,8 @@
     python3 -m choral.tolerance [--out doc/tolerance.rst]
 
 Each figure must move by less than a tenth of its row's limit; the record lists how far each
-one moved. The tight runs use a copy of the configuration whose [spice] options differ only in
-reltol, abstol, vntol and chgtol.
+one moved, and every run that failed. The tight runs use copies of the configuration whose
+[spice] options differ only in the tolerances: all four ten times tighter, and all but abstol.
 """
 
 import argparse
@@ -20,12 +20,12 @@ BENCHES = ("memorize", "trim", "mismatch")
 TIGHTENED = ("reltol", "abstol", "vntol", "chgtol")
 
 
-def tighten(options, factor=10.0):
-    """The options line with each tolerance divided by factor; every tolerance must be present."""
+def tighten(options, factor=10.0, names=TIGHTENED):
+    """The options line with each named tolerance divided by factor; each must be present once."""
     def replace(match):
         return f"{match.group(1)}={float(match.group(2)) / factor:g}"
     tightened = options
-    for name in TIGHTENED:
+    for name in names:
         tightened, count = re.subn(rf"\b({name})=([0-9.eE+-]+)", replace, tightened)
         if count != 1:
             raise ValueError(f"{name} appears {count} times in the options {options!r}")
@@ -37,13 +37,17 @@ def row_values(config_name, bench):
     if not path.is_file():
         raise FileNotFoundError(f"{path} was not written")
     with path.open() as handle:
-        return {row["row"]: float(row["value"]) for row in csv.DictReader(handle) if row["where"] == "tt"}
+        return {row["row"]: float(row["value"]) for row in csv.DictReader(handle) if row["where"].split(",")[0] == "tt"}
 
 
 def simulate(config, bench):
+    """Row figures of one bench at tt, or None where the run gave none."""
     result = subprocess.run(["signoff", "sim", str(config), bench, "--corner", "tt"], cwd=ROOT)
-    if result.returncode != 0:
-        raise RuntimeError(f"signoff sim {config} {bench} failed")
+    try:
+        values = row_values(Path(config).stem, bench)
+    except FileNotFoundError:
+        return None
+    return values if result.returncode == 0 and values else None
 
 
 def main(argv=None):
@@ -54,38 +58,53 @@ def main(argv=None):
     config_path = ROOT / "signoff" / "choral.toml"
     text = config_path.read_text()
     spice_options = tomllib.loads(text)["spice"]["options"]
-    tight_options = tighten(spice_options)
-    tight_path = ROOT / "build" / "tolerance" / "choral-tight.toml"
-    tight_path.parent.mkdir(parents=True, exist_ok=True)
-    tight_path.write_text(f'name = "choral-tight"\n' + text.replace(spice_options, tight_options))
+    variants = {
+        "choral-tight": tighten(spice_options),
+        "choral-tight-relative": tighten(spice_options, names=("reltol", "vntol", "chgtol")),
+    }
+    paths = {}
+    for name, tight_options in variants.items():
+        path = ROOT / "build" / "tolerance" / f"{name}.toml"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f'name = "{name}"\n' + text.replace(spice_options, tight_options))
+        paths[name] = path.relative_to(ROOT)
 
     limits = {spec["name"]: spec for spec in tomllib.loads(
         (ROOT / "signoff" / "choral.limits.toml").read_text())["spec"]}
     lines = []
     for bench in BENCHES:
-        simulate("signoff/choral.toml", bench)
-        normal = row_values("choral", bench)
-        simulate(tight_path.relative_to(ROOT), bench)
-        tight = row_values("choral-tight", bench)
-        for row, value in normal.items():
-            limit = limits[row].get("max", limits[row].get("min"))
-            moved = abs(tight[row] - value)
-            verdict = "yes" if moved < abs(limit) / 10 else "no"
-            lines.append(f"   * - {bench}\n     - {row}\n     - {value:.4g}\n     - {tight[row]:.4g}\n"
-                         f"     - {moved:.3g}\n     - {abs(limit) / 10:.3g}\n     - {verdict}")
+        normal = simulate("signoff/choral.toml", bench)
+        if normal is None:
+            lines.append(f"   * - {bench}\n     - all\n     - did not run\n     -\n     -\n     -\n     -\n     - no")
+            continue
+        for name, path in paths.items():
+            tight = simulate(path, bench)
+            for row, value in normal.items():
+                limit = limits[row].get("max", limits[row].get("min"))
+                if tight is None or row not in tight:
+                    lines.append(f"   * - {bench}\n     - {row}\n     - {name}\n     - {value:.4g}\n"
+                                 f"     - did not run\n     -\n     - {abs(limit) / 10:.3g}\n     - no")
+                    continue
+                moved = abs(tight[row] - value)
+                verdict = "yes" if moved < abs(limit) / 10 else "no"
+                lines.append(f"   * - {bench}\n     - {row}\n     - {name}\n     - {value:.4g}\n"
+                             f"     - {tight[row]:.4g}\n     - {moved:.3g}\n     - {abs(limit) / 10:.3g}\n"
+                             f"     - {verdict}")
 
     header = f"""Simulator tolerance
 ===================
 
 Generated by ``make tolerance`` (python3 -m choral.tolerance); do not edit. Each pixel bench ran
-at tt on the schematic with the project's options ({spice_options}) and again with
-{tight_options}. A figure must move by less than a tenth of its limit.
+at tt on the schematic with the project's options ({spice_options}), then with
+{variants["choral-tight"]} (choral-tight) and with {variants["choral-tight-relative"]}
+(choral-tight-relative). A figure must move by less than a tenth of its limit.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Row
+     - Options
      - Figure
      - Tight
      - Moved

@@ -29,8 +29,9 @@ and the bench, test or make target that covers it. Their figures were estimates,
        of COL (0.60 to 0.65 V). The sf skew corner is worse by about 110 mV.
      - blocker
      - pfet_01v8_lvt input pair in weak inversion (ceiling near 0.8 V).
-     - ``swing`` bench at ss: a full-scale frame, and a DC sweep of the follower that prints the
-       highest input tracked within 1 mV
+     - ``swing`` bench at ss: a full-scale frame, and a second follower on a staircase of settled
+       10 mV steps that prints the highest input tracked within 1 mV; ``make crossings`` at sf
+       and fs, 1.62 V, 0 and 70 C
    * - DR3
      - Clamping IREF to VSSA in power-down keeps a reference from VDDA flowing (1.56 uA against
        the 1 uA row). Idle photocurrent into a released VRST lifts it above VDDA.
@@ -50,7 +51,10 @@ and the bench, test or make target that covers it. Their figures were estimates,
      - ngspice's default gmin and tolerances leak 4 to 15 pA off the floating memory gate and
        exceed half a trim step, so the trim code would describe the solver.
      - major
-     - ``[spice] options`` set gmin to 1e-15 and tight abstol, vntol, reltol and chgtol.
+     - ``[spice] options`` set gmin to 1e-15 and tight abstol, vntol, reltol and chgtol. A
+       1e14 ohm shunt on every node lets the operating point converge, at a cost of about
+       0.15 pA on the memory gate, and a run whose operating point fell back to ngspice's
+       transient one is refused.
      - ``make tolerance`` (each pixel bench at tt with tolerances ten times tighter); the
        ``memorize`` bench prints the gate droop over 255 cycles
    * - DR6
@@ -74,5 +78,6 @@ and the bench, test or make target that covers it. Their figures were estimates,
      - The column bench adds a third frame, a half beam after a dark memorize, with the full beam
        at full swing. Signal error is the worse of the ambient-to-dark error and the deviation of
        the dark-to-half ratio from 2.
-     - ``column`` bench; ``tests/test_post.py`` (a clipped pair of frames must read over 20%).
-       The frame bench, not built yet, must do the same
+     - ``column`` bench; the project's row ``swing_linearity`` at ss (slope of INT over the top
+       half of a full-scale ramp against the bottom half); ``tests/test_post.py`` (a clipped pair
+       of frames must read over 20%). The frame bench, not built yet, must do the same

@@ -53,3 +53,19 @@ Measurement
   printed six digits and breakpoints 5 ns apart came out as repeated instants; the reader refused
   the table as garbled. The trim decks now set ``numdgt=12``, and the reader keeps the later of two
   rows printed at the same instant but still refuses time that goes back.
+- **Trim at ss landed on code 15.** The first trim record at ss found code 15 with a 915 pA step.
+  The operating point had failed (gmin and source stepping), and ngspice's silent fallback, a
+  transient operating point, left VCN at 0.09 V and VTRIM at 0.49 V, far from their DC levels, so
+  each search run memorized with a different, still-moving bias. Fixed with a 1e14 ohm shunt on
+  every node (``rshunt``), which lets the operating point converge, and the post scripts and the
+  trim search now refuse any run whose log shows the fallback.
+- **VRST oscillates with a light load.** The VRST generator is compensated by its load, the
+  column's 63 idle rows (about 15 pF). In the swing bench a second column bias with VRST unloaded
+  oscillated between 0.23 and 1.36 V, and a transient of 10 us took three minutes. The benches
+  and the short column now load VRST with the idle rows they stand for (14.8 pF, 235 fF a row).
+  A column bias used with fewer rows needs its own compensation.
+- **DC sweep of the swing bench.** A DC sweep of the follower in the swing deck needed gmin
+  stepping at every point (over ten minutes). A slow ramp instead read 1.09 V for the tracked
+  ceiling against 0.99 V at DC, because the lag of the follower grows near the top and offsets
+  its static error. The bench now uses a staircase of 10 mV steps, each settled for 1.1 us, which
+  agrees with a DC sweep of the follower alone (0.99 V at ss).

@@ -59,7 +59,7 @@ C {lab_pin.sym} 420 -430 0 1 {name=l33 lab=X}
 C {lab_pin.sym} 380 -400 0 0 {name=l34 lab=SAMP}
 C {lab_pin.sym} 420 -370 0 1 {name=l35 lab=G}
 C {lab_pin.sym} 420 -400 0 1 {name=l36 lab=VSS}
-T {W=2.1 puts the trim code at 7 (tt), 5 (ss), 10 (ff)} 490 -410 0 0 0.2 0.2 {}
+T {W=2.1 puts the trim code at 7 (tt), 4 (ss), 11 (ff)} 490 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MDF W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -28,6 +28,33 @@ TRIM[3:0]          |                                                        |
 ## Results
 
 <!-- results:begin -->
+From `signoff run signoff/choral.toml` of 2026-12-21, on schematic netlists (no block is
+drawn yet), verdict SIGNOFF OPEN. Rows not built yet are listed in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Suppression efficiency after trim, worst of 1, 2, 3 and 5 nA of ambient, extracted tile | at least 95 | 98.678 | % | tt | 98.678 | 99.623 | met on the schematic |
+| Magnitude of the systematic residual after trim at 2 nA, as a share of the ambient | at most 2 | 0.74862 | % | tt | 0.22814 | 0.74862 | met on the schematic |
+| Distance of the trimmed code from either end of the 4-bit range | at least 1 | 4 | codes | ss | 4 | 7 | met on the schematic |
+| Suppression efficiency after trim at 2 nA, typical, extracted tile | at least 98.5 | 99.251 | % | tt | 99.251 | 99.251 | met on the schematic (stretch) |
+| Sigma of the residual at 2 nA after trim over mismatch samples, as a share of the ambient | at most 1.5 | 0.35296 | % | tt, sigma of 30 samples | 0.35296 | 0.35296 | met on the schematic |
+| Time for the memorized current to settle within 0.5% of a 0.5 nA ambient | at most 100 | 71.514 | us | ss | 60.343 | 71.514 | met on the schematic |
+| Wake-up from power-down until the buffer output holds the sample within 1% | at most 2 | 1.018 | us | ss | 0.8749 | 1.018 | met on the schematic |
+| Phase margin of the buffer's follower loop into 1 pF (the slice has no self-biased block, so start-up is shown by the wake row) | at least 55 | 67.613 | deg | ff | 67.613 | 81.436 | met on the schematic |
+| Least margin between the follower output over the full integration swing and the buffer's input range | at least 0 | 440.93 | mV | ss | 440.93 | 440.93 | met on the schematic |
+| Active supply current over a frame of the transistor-level column; the sequencer's share comes from the flow's power report and is added in the datasheet | at most 40 | 11.316 | uA | tt | 11.316 | 11.316 | met on the schematic |
+| Power-down current of the analog column from its supply | at most 1 | 0.19601 | uA | ff | 0.19601 | 0.19601 | met on the schematic |
+| Held signal of a 2 nA beam over 2 nA of memorized ambient against the same beam after a dark memorize, full column | at most 5 | 0.52907 | % | tt | 0.52907 | 0.52907 | met on the schematic |
+| The same signal error over a whole frame with the sequencer in the loop, from power-down to hold | at most 5 |  | % |  |  |  | not measured |
+| Model residual at 2 nA at the trimmed code against transistors | at most 20 |  | pA |  |  |  | not measured |
+| Sequencer outputs that differ from the reference model | at most 0 |  | count |  |  |  | not measured |
+| Unknown sequencer outputs after reset | at most 0 |  | count |  |  |  | not measured |
+| Frames compared with the reference model, over distinct memorize and integrate counts | at least 4 |  | count |  |  |  | not measured |
+| Routing violations of the sequencer after the stock flow | at most 0 |  | count |  |  |  | not measured |
+| Worst setup or hold slack of the sequencer at the slow corner | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup or hold slack of the sequencer at the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| On-chip variation derate applied in the flow's timing | at least 5 |  | % |  |  |  | not measured |
+| Slope of INT over the top half of a full-scale beam against the bottom half, so that a J branch out of headroom cannot hide in a ratio of two clipped frames; the limit is the specification's 5% signal error | at most 5 | 0.151 | % | ss | 0.151 | 0.151 | met on the schematic |
 <!-- results:end -->
 
 ## Tools
