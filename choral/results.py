@@ -26,8 +26,9 @@ def find_table():
 def section(table_text, verdict, when):
     return "\n".join([
         BEGIN,
-        f"From `signoff run signoff/choral.toml` of {when:%Y-%m-%d}, on schematic netlists (no block is",
-        f"drawn yet), verdict {verdict}. Rows not built yet are listed in `signoff/pending`.",
+        f"Copied by `python3 -m choral.results` from the table of `signoff run signoff/choral.toml` of",
+        f"{when:%Y-%m-%d}, on schematic netlists (no block is drawn yet), verdict {verdict}. Rows not",
+        "built yet are listed in `signoff/pending`.",
         "",
         table_text.strip(),
         END,

@@ -8,7 +8,8 @@ switched-current memory while the sheet beam is off and sinks it again while the
 only the beam's charge is integrated.
 
 Every figure below comes from the schematic (no block is drawn yet) and names its run. "Bench X"
-means the bench X of ``signoff run signoff/choral.toml`` of 2026-12-21 at the corner given, and
+means the bench X of ``signoff run signoff/choral.toml`` of 2026-12-21 (the run of ``.ci/run``
+from a fresh clone) at the corner given, and
 "trimmed" means at the code that the trim search found at that corner. Nothing here comes from the
 error model, which is not built yet.
 
@@ -209,23 +210,23 @@ Swing at ss
      - Value
      - Limit
    * - Highest input that the follower tracks within 1 mV
-     - 0.989 V
+     - 0.991 V
      -
    * - COL over a full-scale (2 nA) integration
      - 0.288 to 0.548 V
      -
    * - Margin between the two
-     - 441 mV
+     - 443 mV
      - at least 0 mV
    * - INT and X at the top of the swing
      - 1.234 V, 1.234 V (gap 0.02 mV)
      -
    * - Slope of INT over the top half of the swing against the bottom half
-     - 0.15%
+     - 0.16%
      - at most 5%
 
-Source: bench swing at ss (1.62 V, 0 C). The skew corners sf and fs have not been run on this
-bench yet.
+Source: bench swing at ss (1.62 V, 0 C). At the skew corners (``make crossings``, outside CI,
+``doc/crossings.rst``) the least margin is 298 mV, at sf, 1.62 V, 0 C.
 
 Power-down
 ----------
@@ -253,4 +254,6 @@ Not yet characterized
   which is not built.
 - The extracted tile, the sequencer and a whole frame from power-down with the sequencer in the
   loop.
-- The crossings outside the three corners (sf, fs, fast and hot at low supply).
+- At the crossings outside the three corners (``doc/crossings.rst``) every figure holds its row
+  except memorize settling at fs, 1.62 V, 70 C (104.7 us against 100 us), which stays on the
+  pending list.

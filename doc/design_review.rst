@@ -23,7 +23,8 @@ and the bench, test or make target that covers it. Their figures were estimates,
        alone. A fixed full-swing dummy cancels most of the switch's charge over corners. About
        1 pF on the memory gate, J near 5 nA, and a switch sized for a typical code near 7.
      - ``trim`` bench (code, code margin and the step between its two final codes, at every
-       corner)
+       corner); ``make crossings`` keeps the code within 2 to 13 at the skew corners and the low
+       supply crossings
    * - DR2
      - A pfet_01v8 input pair caps the buffer's input at 0.4 to 0.57 V at ss, 0 C, below the top
        of COL (0.60 to 0.65 V). The sf skew corner is worse by about 110 mV.

@@ -28,8 +28,9 @@ TRIM[3:0]          |                                                        |
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/choral.toml` of 2026-12-21, on schematic netlists (no block is
-drawn yet), verdict SIGNOFF OPEN. Rows not built yet are listed in `signoff/pending`.
+Copied by `python3 -m choral.results` from the table of `signoff run signoff/choral.toml` of
+2026-12-21, on schematic netlists (no block is drawn yet), verdict SIGNOFF OPEN. Rows not
+built yet are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -41,7 +42,7 @@ drawn yet), verdict SIGNOFF OPEN. Rows not built yet are listed in `signoff/pend
 | Time for the memorized current to settle within 0.5% of a 0.5 nA ambient | at most 100 | 71.514 | us | ss | 60.343 | 71.514 | met on the schematic |
 | Wake-up from power-down until the buffer output holds the sample within 1% | at most 2 | 1.018 | us | ss | 0.8749 | 1.018 | met on the schematic |
 | Phase margin of the buffer's follower loop into 1 pF (the slice has no self-biased block, so start-up is shown by the wake row) | at least 55 | 67.613 | deg | ff | 67.613 | 81.436 | met on the schematic |
-| Least margin between the follower output over the full integration swing and the buffer's input range | at least 0 | 440.93 | mV | ss | 440.93 | 440.93 | met on the schematic |
+| Least margin between the follower output over the full integration swing and the buffer's input range | at least 0 | 442.82 | mV | ss | 442.82 | 442.82 | met on the schematic |
 | Active supply current over a frame of the transistor-level column; the sequencer's share comes from the flow's power report and is added in the datasheet | at most 40 | 11.316 | uA | tt | 11.316 | 11.316 | met on the schematic |
 | Power-down current of the analog column from its supply | at most 1 | 0.19601 | uA | ff | 0.19601 | 0.19601 | met on the schematic |
 | Held signal of a 2 nA beam over 2 nA of memorized ambient against the same beam after a dark memorize, full column | at most 5 | 0.52907 | % | tt | 0.52907 | 0.52907 | met on the schematic |
@@ -54,8 +55,20 @@ drawn yet), verdict SIGNOFF OPEN. Rows not built yet are listed in `signoff/pend
 | Worst setup or hold slack of the sequencer at the slow corner | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack of the sequencer at the fast corner | at least 0 |  | ns |  |  |  | not measured |
 | On-chip variation derate applied in the flow's timing | at least 5 |  | % |  |  |  | not measured |
-| Slope of INT over the top half of a full-scale beam against the bottom half, so that a J branch out of headroom cannot hide in a ratio of two clipped frames; the limit is the specification's 5% signal error | at most 5 | 0.151 | % | ss | 0.151 | 0.151 | met on the schematic |
+| Slope of INT over the top half of a full-scale beam against the bottom half, so that a J branch out of headroom cannot hide in a ratio of two clipped frames; the limit is the specification's 5% signal error | at most 5 | 0.16194 | % | ss | 0.16194 | 0.16194 | met on the schematic |
 <!-- results:end -->
+
+The whole of `.ci/run` from a fresh clone took 7 min 12 s of wall time on 8 cores, with 18 min 53 s
+of user time (the same run as the table). It has not been timed on 2 cores. The datasheet
+(`doc/datasheet.rst`) gives every figure at every corner, the design review
+(`doc/design_review.rst`) the cases that shaped the plan, and `doc/crossings.rst` and
+`doc/tolerance.rst` the records made outside CI.
+
+![Three frames of the full column at tt](doc/plots/column_frame.png)
+
+OUT, INT and X of the selected row over three frames of the column bench (schematic, tt): a 2 nA
+beam over 2 nA of memorized ambient, a 2 nA beam after a dark memorize, and a 1 nA beam after a
+dark memorize.
 
 ## Tools
 
