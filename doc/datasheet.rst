@@ -197,7 +197,7 @@ Memory, wake-up and buffer
      -
 
 Sources: benches memorize, wake and buffer at each corner. Note that the memory gate leaks about
-2.7 pA at ff, 70 C: over a 40-cycle integration this is part of what the trim corrects, but at
+2.7 pA at ff, 70 C (the memorize bench's droop at ff on 1 pF, 684 uV in 255 us, schematic): over a 40-cycle integration this is part of what the trim corrects, but at
 INT_COUNT near 255 it becomes an error of tens of pA at the end of the window.
 
 Swing at ss

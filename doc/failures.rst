@@ -69,3 +69,16 @@ Measurement
   ceiling against 0.99 V at DC, because the lag of the follower grows near the top and offsets
   its static error. The bench now uses a staircase of 10 mV steps, each settled for 1.1 us, which
   agrees with a DC sweep of the follower alone (0.99 V at ss).
+- **Memorize slow at a crossing, not mended yet.** At fs, 1.62 V, 70 C (``make crossings``)
+  memorization settles in 104.7 us against 100 us. J is derived from VBN through a stack of long
+  nfets, so it falls at the slow-nfet corner (with a slope factor near 1.4, the settling band of 32 uV points to a memorized
+  current near 3.2 nA against 5.5 nA at tt), and the memory's time constant grows with it. The fix
+  (raising J where the nfets are slow) is open, and the case stays on the pending list.
+- **Crossing record dropped figures.** The first ``make crossings`` kept a bench's figures only
+  where ``signoff sim`` exited 0, so a run that missed its row (memorize at fs, 70 C) showed as a
+  run with no figure. ``signoff sim`` also empties a bench's folder at each run, so figures cannot
+  be read back afterwards. The record now reads each run's figures straight after it, met or not,
+  and runs one configuration's benches one at a time, because concurrent runs share its folder.
+- **Tolerance record stopped at the first failure.** ``make tolerance`` raised an error when the
+  trim bench could not run with abstol at 1e-16, and recorded nothing. It now writes every run,
+  marks the ones that gave no figure, and adds a second tight setting with abstol kept.

@@ -9,8 +9,8 @@ and a two-stage Miller buffer, with the phase drivers of the selected row.
 The memory's charge injection is cancelled by a dummy switch in two parts: a fixed full-swing
 section that tracks the sampling switch over corners, and four binary-weighted trim segments that
 swing only to VTRIM, below their channel onset, so that each code step moves overlap charge alone
-(about 30 pA at 2 nA of ambient). A production trim searches the 4-bit code at 2 nA with the beam
-off.
+(28 to 31 pA at 2 nA of ambient over tt, ss and ff, from the trim bench of the run below, on the
+schematic). A production trim searches the 4-bit code at 2 nA with the beam off.
 
 ```
 IREF 1 uA --> column_bias --IB (5 nA)----------------------------------------+
