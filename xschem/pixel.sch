@@ -47,10 +47,6 @@ C {lab_pin.sym} -220 -160 0 0 {name=l28 lab=G}
 C {lab_pin.sym} -180 -130 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} -180 -160 0 1 {name=l30 lab=VSS}
 T {accumulation in n-well tied to VSS, 7.0 to 7.5 fF/um2 at G = 0.35 to 0.6 V, so about 1 pF} -110 -170 0 0 0.2 0.2 {}
-C {capa.sym} -300 -160 0 0 {name=C1 m=1 value=1f}
-C {lab_pin.sym} -300 -190 0 0 {name=l31 lab=G}
-C {lab_pin.sym} -300 -130 0 0 {name=l32 lab=VSS}
-T {wire load} -280 -170 0 0 0.2 0.2 {}
 T {SAMPLE SWITCH AND DUMMIES} 400 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MS W=2.1 L=0.15 nf=1 mult=1
 ad=0.609 pd=4.78 as=0.609 ps=4.78
@@ -202,10 +198,6 @@ C {lab_pin.sym} -220 480 0 0 {name=l110 lab=SUB_N}
 C {lab_pin.sym} -180 510 0 1 {name=l111 lab=X}
 C {lab_pin.sym} -180 480 0 1 {name=l112 lab=VDD}
 T {pfet, because an nfet stops conducting near 0.93 V at ss} -110 470 0 0 0.2 0.2 {}
-C {capa.sym} -300 360 0 0 {name=C2 m=1 value=2f}
-C {lab_pin.sym} -300 330 0 0 {name=l113 lab=X}
-C {lab_pin.sym} -300 390 0 0 {name=l114 lab=VSS}
-T {wire load} -280 350 0 0 0.2 0.2 {}
 T {INTEGRATION AND READOUT} 400 180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 260 0 0 {name=MRST W=1 L=0.35 nf=1 mult=1
 ad=0.29 pd=2.58 as=0.29 ps=2.58
@@ -219,10 +211,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 380 0 0 {name=CINT model=cap_mim_m3_1 W=9.
 C {lab_pin.sym} 400 350 0 0 {name=l119 lab=INT}
 C {lab_pin.sym} 400 410 0 0 {name=l120 lab=VSS}
 T {175 fF, with the photodiode and X a 2 nA beam moves INT 0.34 V in 40 us} 440 370 0 0 0.2 0.2 {}
-C {capa.sym} 300 380 0 0 {name=C3 m=1 value=1f}
-C {lab_pin.sym} 300 350 0 0 {name=l121 lab=INT}
-C {lab_pin.sym} 300 410 0 0 {name=l122 lab=VSS}
-T {wire load} 320 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 500 0 0 {name=MSF W=1 L=0.5 nf=1 mult=1
 ad=0.29 pd=2.58 as=0.29 ps=2.58
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
