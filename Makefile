@@ -15,7 +15,7 @@ all: netlist
 
 # SET-UP
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy scipy pytest matplotlib
 	mkdir -p $(HOME)/.xschem
 
 # NETLISTS

@@ -1,4 +1,6 @@
-CHORAL buffer: follower into 1 pF, loop broken for AC
+CHORAL buffer: follower into 1 pF, loop broken for AC, at the bottom, middle and top of the held range
+* The held sample spans COL's range, 0.29 to 0.71 V over the corners and crossings, so the
+* loop is opened at 0.25, 0.5 and 0.75 V.
 
 .include $ROOT/benches/reference.inc
 
@@ -12,7 +14,8 @@ xbias vdda 0 iref pd ib vbc vcn vrst vtrim vbn ibuf column_bias
 cidle_rows vrst 0 14.8p
 xbuffer vdda 0 inp inn out pd ibuf buffer
 cload out 0 1p
-vinp inp 0 0.5
+vinp inp_source 0 0.5
+rinp inp_source inp 1k
 
 * LOOP BREAK
 * The inductor closes the follower at DC only, and the AC test signal enters
@@ -22,21 +25,39 @@ cinject inn drive 1
 vdrive drive 0 0 ac 1
 
 .control
+alter vinp dc = 0.25
+op
+ac dec 50 1 1g
+let loop_db = db(-v(out)/v(inn))
+let loop_phase = cph(-v(out)/v(inn))*180/pi
+meas ac unity_bottom when loop_db=0
+meas ac phase_bottom find loop_phase when loop_db=0
+let phase_margin_bottom_deg = 180 + phase_bottom
+echo "phase_margin_bottom_deg = $&phase_margin_bottom_deg"
+
+alter vinp dc = 0.5
 op
 let supply_ua = -i(vdda)*1e6
 echo "supply_ua = $&supply_ua"
-
 ac dec 50 1 1g
-let loop = -v(out)/v(inn)
-let loop_db = db(loop)
-let loop_phase = cph(loop)*180/pi
-meas ac unity_gain when loop_db=0
-meas ac phase_at_unity find loop_phase when loop_db=0
-let phase_margin_deg = 180 + phase_at_unity
-let unity_gain_mhz = unity_gain/1e6
-
-echo "phase_margin_deg = $&phase_margin_deg"
+let loop_db = db(-v(out)/v(inn))
+let loop_phase = cph(-v(out)/v(inn))*180/pi
+meas ac unity_middle when loop_db=0
+meas ac phase_middle find loop_phase when loop_db=0
+let phase_margin_middle_deg = 180 + phase_middle
+let unity_gain_mhz = unity_middle/1e6
+echo "phase_margin_middle_deg = $&phase_margin_middle_deg"
 echo "unity_gain_mhz = $&unity_gain_mhz"
+
+alter vinp dc = 0.75
+op
+ac dec 50 1 1g
+let loop_db = db(-v(out)/v(inn))
+let loop_phase = cph(-v(out)/v(inn))*180/pi
+meas ac unity_top when loop_db=0
+meas ac phase_top find loop_phase when loop_db=0
+let phase_margin_top_deg = 180 + phase_top
+echo "phase_margin_top_deg = $&phase_margin_top_deg"
 .endc
 
 .end

@@ -15,12 +15,11 @@ CHORAL column: 2 nA beam over 2 nA of memorized ambient, against a dark memorize
 vdda vdda 0 {vdd}
 vphoto vphoto 0 {vdd}
 
-* TRIM CODE AND POWER-DOWN
+* TRIM CODE
 vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
 vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vtrim3 trim3 0 {vdd*floor(code/8)}
-vpd pd 0 0
 
 * COLUMN
 xcolumn vdda 0 iref pd ph_rst ph_sub ph_samp ph_selj ph_sel ph_sh trim0 trim1 trim2 trim3 out

@@ -1,4 +1,4 @@
-CHORAL swing: a full-scale beam after a dark memorize, against the buffer's tracked input range
+CHORAL swing: a full-scale beam after a dark memorize, against both ends of the buffer's tracked input range
 * One frame with a 2 nA beam (full scale) shows X and INT together up to the top of the swing.
 * A second follower, biased by its own column_bias, climbs a staircase of 10 mV stairs up to 1.6 V, each
 * long enough to settle, for the highest input that it tracks within 1 mV of its offset at 0.4 V.
@@ -11,7 +11,6 @@ CHORAL swing: a full-scale beam after a dark memorize, against the buffer's trac
 * SUPPLIES
 vdda vdda 0 {vdd}
 vphoto vphoto 0 {vdd}
-vpd pd 0 0
 
 * COLUMN BLOCKS AND ONE PIXEL
 xbias vdda 0 iref pd ib vbc vcn vrst vtrim vbn ibuf column_bias
@@ -46,13 +45,21 @@ xsweep_reference sweep_iref reference_gate sweep_iref_source sweep_iref_source s
 xsweepbuffer vdda 0 sweep_in sweep_out sweep_out pd sweep_ibuf buffer
 csweep sweep_out 0 1p
 
+* FOLLOWER ON A FALLING STAIRCASE
+* The same follower, from 0.4 V down to 0 V, for the lowest input that it tracks.
+bfloor floor_source 0 v = time < t_stair_start ? 0.4 :
++ max(0, 0.4 - v_stair*(1 + floor((time - t_stair_start)/t_stair)))
+rfloor floor_source floor_in 1k
+xfloorbuffer vdda 0 floor_in floor_out floor_out pd sweep_ibuf buffer
+cfloor floor_out 0 1p
+
 .tran 0.1u {t_frame}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(col) v(x) v(xpixel.int) v(hold) v(sweep_in) v(sweep_out)
+save v(out) v(col) v(x) v(xpixel.int) v(hold) v(sweep_in) v(sweep_out) v(floor_in) v(floor_out)
 run
-wrdata swing.dat v(out) v(col) v(x) v(xpixel.int) v(hold) v(sweep_in) v(sweep_out)
+wrdata swing.dat v(out) v(col) v(x) v(xpixel.int) v(hold) v(sweep_in) v(sweep_out) v(floor_in) v(floor_out)
 .endc
 .end

@@ -11,13 +11,17 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
+import matplotlib
 
-from .phases import Frame
-from .plot import line_plot
-from .waveform import WaveformError, read
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from .phases import Frame  # noqa: E402
+from .waveform import WaveformError, read  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+ANODE = "v(x63)"
+INT = "v(xcolumn.xpixel63.int)"
 
 
 def main(argv=None):
@@ -37,18 +41,25 @@ def main(argv=None):
         print("column_frame: the column bench wrote no column.dat", file=sys.stderr)
         return 1
     try:
-        table = read(tables[-1], ["time", "v(out)", "v(x63)", "v(xcolumn.xpixel63.int)"])
+        table = read(tables[-1], ["time", "v(out)", ANODE, INT])
     except WaveformError as error:
         print(f"column_frame: {error}", file=sys.stderr)
         return 1
 
     microseconds = table["time"] * 1e6
-    length = 3 * Frame().length * 1e6
-    line_plot(ROOT / options.plot, [
-        (microseconds, table["v(xcolumn.xpixel63.int)"], "red", "INT"),
-        (microseconds, table["v(x63)"], "orange", "X"),
-        (microseconds, table["v(out)"], "blue", "OUT"),
-    ], (0, length), (0, 1.6), np.arange(0, length + 1, 50), np.arange(0, 1.61, 0.2), "TIME (US)", "V")
+    figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    axes.plot(microseconds, table[INT], color="tab:red", linewidth=1, label="INT")
+    axes.plot(microseconds, table[ANODE], color="tab:orange", linewidth=1, label="X")
+    axes.plot(microseconds, table["v(out)"], color="tab:blue", linewidth=1, label="OUT")
+    axes.set_xlim(0, 3 * Frame().length * 1e6)
+    axes.set_ylim(0, 1.6)
+    axes.set_xlabel("Time (us)")
+    axes.set_ylabel("V")
+    axes.grid(color="0.85", linewidth=0.5)
+    axes.legend(loc="upper right", fontsize=8, ncol=3)
+    figure.tight_layout()
+    figure.savefig(ROOT / options.plot)
+    plt.close(figure)
     print(f"plot: {options.plot} (schematic, tt, from {tables[-1].relative_to(ROOT)})")
     return 0
 

@@ -98,6 +98,33 @@ def tracked_ceiling(inputs, outputs, reference, tolerance=1e-3):
                            [points[first - 1], points[first]]))
 
 
+def tracked_floor(inputs, outputs, reference, tolerance=1e-3):
+    """Lowest input below reference down to which a follower still tracks within tolerance.
+
+    The sweep must fall. Where the follower tracks down to the end of the sweep, the end of
+    the sweep is returned, which bounds the floor from above.
+    """
+    inputs = np.asarray(inputs)
+    outputs = np.asarray(outputs)
+    if np.any(np.diff(inputs) >= 0):
+        raise MeasureError("the input sweep does not fall")
+    if not inputs[-1] <= reference <= inputs[0]:
+        raise MeasureError(f"reference input {reference:g} V lies outside the sweep")
+    error = outputs - inputs
+    offset = float(np.interp(reference, inputs[::-1], error[::-1]))
+    below = inputs <= reference
+    deviation = np.abs(error[below] - offset)
+    points = inputs[below]
+    outside = np.nonzero(deviation > tolerance)[0]
+    if outside.size == 0:
+        return float(points[-1])
+    first = outside[0]
+    if first == 0:
+        return float(points[0])
+    return float(np.interp(tolerance, [deviation[first - 1], deviation[first]],
+                           [points[first - 1], points[first]]))
+
+
 def worst(values, sense):
     """The worst of several corner or level figures: sense 'min' or 'max'."""
     values = list(values)

@@ -9,6 +9,7 @@ taken, ends the command with a non-zero status and prints no figure.
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -24,6 +25,9 @@ WAKE = {"t_shoff": 20e-6, "t_seloff": 22e-6, "t_down": 25e-6, "t_wake": 1025e-6,
 POWERDOWN = {"t_down": 10e-6, "t_end": 60e-6}
 STAIRCASE = {"t_stair_start": 5e-6, "t_stair": 1.1e-6}
 STAIR_GUARD = 0.05e-6
+STAIR_REFERENCE = 0.4
+FLOOR_STAIRS = 40     # 10 mV stairs from the reference down to 0 V
+BUFFER_LEVELS = ("bottom", "middle", "top")
 
 AMBIENT_MEMORIZE = 0.5e-9
 SETTLE_SHARE = 0.005
@@ -73,7 +77,8 @@ def wake(folder):
 
 
 def swing(folder):
-    table = read(folder / "swing.dat", ["time", "v(col)", "v(x)", "v(xpixel.int)", "v(sweep_in)", "v(sweep_out)"])
+    table = read(folder / "swing.dat", ["time", "v(col)", "v(x)", "v(xpixel.int)", "v(sweep_in)", "v(sweep_out)",
+                                        "v(floor_in)", "v(floor_out)"])
     frame = Frame()
     time = table["time"]
     window = (time >= frame.integrate_start + FIRST_READ_DELAY) & (time <= frame.hold_start)
@@ -82,7 +87,9 @@ def swing(folder):
     column_top = float(table["v(col)"][window].max())
     column_bottom = float(table["v(col)"][window].min())
     inputs, outputs = stair_ends(time, table["v(sweep_in)"], table["v(sweep_out)"])
-    ceiling = measure.tracked_ceiling(inputs, outputs, reference=0.4)
+    ceiling = measure.tracked_ceiling(inputs, outputs, reference=STAIR_REFERENCE)
+    inputs, outputs = stair_ends(time, table["v(floor_in)"], table["v(floor_out)"], FLOOR_STAIRS)
+    floor = measure.tracked_floor(inputs, outputs, reference=STAIR_REFERENCE)
     integration_top = measure.value_at(time, table["v(xpixel.int)"], frame.hold_start)
     # a J branch out of headroom slows the top half of a full-scale ramp
     middle = (frame.integrate_start + frame.hold_start) / 2
@@ -92,8 +99,11 @@ def swing(folder):
         raise measure.MeasureError(f"the full-scale beam does not raise INT (slope {lower:g} V/s)")
     x_top = measure.value_at(time, table["v(x)"], frame.hold_start)
     return {
-        "margin_mv": (ceiling - column_top) * 1e3,
+        "margin_mv": min(ceiling - column_top, column_bottom - floor) * 1e3,
+        "top_margin_mv": (ceiling - column_top) * 1e3,
+        "bottom_margin_mv": (column_bottom - floor) * 1e3,
         "ceiling_v": ceiling,
+        "floor_v": floor,
         "col_top_v": column_top,
         "col_bottom_v": column_bottom,
         "int_top_v": integration_top,
@@ -103,11 +113,11 @@ def swing(folder):
     }
 
 
-def stair_ends(time, inputs, outputs):
-    """Settled input and output at the end of the reference level and of every stair."""
+def stair_ends(time, inputs, outputs, count=None):
+    """Settled input and output at the end of the reference level and of every stair (or the first count)."""
     ends = [STAIRCASE["t_stair_start"] - STAIR_GUARD]
     stair = 1
-    while STAIRCASE["t_stair_start"] + stair * STAIRCASE["t_stair"] <= time[-1]:
+    while STAIRCASE["t_stair_start"] + stair * STAIRCASE["t_stair"] <= time[-1] and (count is None or stair <= count):
         ends.append(STAIRCASE["t_stair_start"] + stair * STAIRCASE["t_stair"] - STAIR_GUARD)
         stair += 1
     return ([measure.value_at(time, inputs, end) for end in ends],
@@ -164,7 +174,30 @@ def mismatch(folder):
     return {"residual_pct": measure.residual_pct(residual, reference)}
 
 
+def buffer(folder):
+    """Worst phase margin of the follower over the held sample's range, from the deck's printout."""
+    names = [f"phase_margin_{level}_deg" for level in BUFFER_LEVELS]
+    printed = printed_figures(folder / "run.log", names)
+    return {"phase_margin_deg": measure.worst([printed[name] for name in names], "min")}
+
+
+def printed_figures(log, names):
+    """The last value printed as "name = number" in a deck's log for each name; each must be there."""
+    text = log.read_text(errors="replace")
+    figures = {}
+    for name in names:
+        found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", text)
+        if not found:
+            raise measure.MeasureError(f"{log}: no figure {name}")
+        try:
+            figures[name] = float(found[-1])
+        except ValueError:
+            raise measure.MeasureError(f"{log}: unparsed figure {name} = {found[-1]!r}") from None
+    return figures
+
+
 BENCHES = {
+    "buffer": buffer,
     "memorize": memorize,
     "wake": wake,
     "swing": swing,
@@ -181,7 +214,9 @@ def operating_point_fell_back(log_text):
 
 def check_log(folder):
     log = folder / "run.log"
-    if log.is_file() and operating_point_fell_back(log.read_text(errors="replace")):
+    if not log.is_file():
+        raise measure.MeasureError(f"{log}: no simulator log, so the operating point cannot be checked")
+    if operating_point_fell_back(log.read_text(errors="replace")):
         raise measure.MeasureError("the operating point failed and ngspice fell back to a transient one")
 
 

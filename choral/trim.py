@@ -1,36 +1,46 @@
 """Production trim of the dummy switch: a binary search on the sign of the residual.
 
     python3 -m choral.trim bench
-        the sign-off command bench: searches the code on the short column at the corner that
-        SIGNOFF_HEADER describes, then prints the code and the residuals at that code
+        the sign-off command bench: searches the code on the short column at 1.8 V, 27 C on the
+        process that SIGNOFF_HEADER describes, as a tester would, then judges the residuals at
+        that code at the corner's own supply and temperature. For the record it also searches
+        at the corner itself.
     python3 -m choral.trim record [--corners tt ss ff] [--out spice/trim_codes.spice]
-        runs the same search at each corner with the kit's corner library and writes the record
-        of codes that the column and mismatch decks include
+        runs the same search on each process with the kit's corner library and writes the
+        record of codes that the column and mismatch decks include
 
 The search memorizes 2 nA of ambient with the beam off and tests one bit a step from the top,
 keeping the bit while the residual is still positive (more dummy charge is needed). It then
 keeps the better of the final code and its upper neighbour, so the error is at most half a step.
+Every simulated sequence starts from the operating point in power-down.
 """
 
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import measure
-from .phases import EDGE, Frame
-from .post import integration_slope, operating_point_fell_back
+from .phases import EDGE, Frame, sources_text, starts
+from .post import SLOPE_GUARD, operating_point_fell_back
 from .waveform import WaveformError, read
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 4
 TOP_CODE = 2**BITS - 1
+SEARCH_VDD = 1.8
+SEARCH_TEMP = 27
 SEARCH_AMBIENT = 2e-9
 REFERENCE_BEAM = 2e-9
 EFFICIENCY_AMBIENTS = (1e-9, 2e-9, 3e-9, 5e-9)
+LONG_AMBIENT = 1e-9
+LONG_INTEGRATE = 255
 IDLE_AMBIENT = 2e-9
 ACTIVE_ROW = 3
 SPICEINIT = "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=12",
@@ -39,6 +49,20 @@ SPICEINIT = "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue
 
 class TrimError(RuntimeError):
     """A simulation of the search that failed or could not be read."""
+
+
+@dataclass(frozen=True)
+class Lit:
+    """One frame of the selected row: its ambient, the beam while integrating, and its timing."""
+
+    ambient: float
+    beam: float = 0.0
+    frame: Frame = Frame()
+
+
+SEARCH_FRAMES = [Lit(SEARCH_AMBIENT)]
+JUDGED_FRAMES = ([Lit(ambient) for ambient in EFFICIENCY_AMBIENTS] + [Lit(0.0, REFERENCE_BEAM)]
+                 + [Lit(LONG_AMBIENT, 0.0, Frame(integrate=LONG_INTEGRATE))])
 
 
 # SEARCH
@@ -67,37 +91,74 @@ def code_margin(code):
     return min(code, TOP_CODE - code)
 
 
+# FIGURES
+
+def judged_figures(slopes, frames=JUDGED_FRAMES):
+    """Residual figures from the integration slopes of the judged frames (V/s at OUT).
+
+    The dark frame with the beam is the reference: a residual slope over it, times the beam,
+    is the residual current, which is then taken as a share of each frame's own ambient.
+    """
+    if len(slopes) != len(frames):
+        raise measure.MeasureError(f"{len(slopes)} slopes for {len(frames)} frames")
+    references = [slope for slope, lit in zip(slopes, frames) if lit.beam and not lit.ambient]
+    if len(references) != 1:
+        raise measure.MeasureError("the judged frames need exactly one dark frame with a beam")
+    reference, beam = references[0], next(lit.beam for lit in frames if lit.beam and not lit.ambient)
+    figures, efficiencies = {}, []
+    for slope, lit in zip(slopes, frames):
+        if lit.beam:
+            continue
+        residual = measure.residual_pct(slope * beam / lit.ambient, reference)
+        long = lit.frame.integrate != Frame().integrate
+        name = f"{lit.ambient * 1e9:g}n" + ("_long" if long else "")
+        figures[f"efficiency_{name}_pct"] = measure.efficiency_pct(residual)
+        efficiencies.append(measure.efficiency_pct(residual))
+        if lit.ambient == SEARCH_AMBIENT and not long:
+            figures["residual_2n_pa"] = residual / 100 * SEARCH_AMBIENT * 1e12
+            figures["residual_2n_pct"] = abs(residual)
+            figures["efficiency_2n_pct"] = measure.efficiency_pct(residual)
+    if "residual_2n_pct" not in figures:
+        raise measure.MeasureError("no 2 nA frame among the judged frames")
+    figures["efficiency_min_pct"] = measure.worst(efficiencies, "min")
+    return figures
+
+
+def step_pa(search_slopes, code, neighbour, reference):
+    """Residual step between the final code and its neighbour, in pA of memorized current."""
+    return abs(search_slopes[code] - search_slopes[neighbour]) / reference * REFERENCE_BEAM * 1e12
+
+
 # DECKS
 
-def photocurrent_pwl(frames, frame=Frame()):
-    """PWL of the selected row's photocurrent: ambient through each frame, beam while integrating."""
-    points = [(0.0, frames[0][0])]
-    for index, (ambient, beam) in enumerate(frames):
-        start = index * frame.length
-        if index and ambient != frames[index - 1][0]:
-            points += [(start, frames[index - 1][0]), (start + EDGE, ambient)]
-        if beam:
-            points += [(start + frame.integrate_start, ambient),
-                       (start + frame.integrate_start + EDGE, ambient + beam),
-                       (start + frame.hold_start, ambient + beam),
-                       (start + frame.hold_start + EDGE, ambient)]
+def photocurrent_pwl(frames):
+    """PWL of the selected row's photocurrent: each frame's ambient, and its beam while integrating."""
+    points = [(0.0, frames[0].ambient)]
+    for index, (start, lit) in enumerate(zip(starts([lit.frame for lit in frames])[0], frames)):
+        if index and lit.ambient != frames[index - 1].ambient:
+            points += [(start, frames[index - 1].ambient), (start + EDGE, lit.ambient)]
+        if lit.beam:
+            points += [(start + lit.frame.integrate_start, lit.ambient),
+                       (start + lit.frame.integrate_start + EDGE, lit.ambient + lit.beam),
+                       (start + lit.frame.hold_start, lit.ambient + lit.beam),
+                       (start + lit.frame.hold_start + EDGE, lit.ambient)]
     return " ".join(f"{time:.9g} {current:.6g}" for time, current in points)
 
 
-def deck_text(code, frames, header, netlist, frame=Frame()):
+def deck_text(code, frames, header, netlist):
     bits = [(code >> bit) & 1 for bit in range(BITS)]
+    _, end = starts([lit.frame for lit in frames])
     lines = [
         f"CHORAL trim: short column at code {code}",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'column_short.spice'}",
-        f".include {ROOT / 'benches' / 'phases.inc'}",
         f".include {ROOT / 'benches' / 'reference.inc'}",
         f".include {ROOT / 'benches' / 'idle_short.inc'}",
         f".param idle_ambient={IDLE_AMBIENT:g}",
         "vdda vdda 0 {vdd}",
         "vphoto vphoto 0 {vdd}",
-        "vpd pd 0 0",
+        sources_text([lit.frame for lit in frames]).rstrip("\n"),
     ]
     lines += [f"vtrim{bit} trim{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(bits)]
     anodes = " ".join(f"x{row}" for row in range(ACTIVE_ROW + 1))
@@ -106,8 +167,8 @@ def deck_text(code, frames, header, netlist, frame=Frame()):
         f"+ {anodes} column_short",
         "cload out 0 1p",
         f"cphoto{ACTIVE_ROW} x{ACTIVE_ROW} vdda 50f",
-        f"iphoto{ACTIVE_ROW} vphoto x{ACTIVE_ROW} pwl({photocurrent_pwl(frames, frame)})",
-        f".tran 0.1u {len(frames) * frame.length:.9g}",
+        f"iphoto{ACTIVE_ROW} vphoto x{ACTIVE_ROW} pwl({photocurrent_pwl(frames)})",
+        f".tran 0.1u {end:.9g}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -129,6 +190,15 @@ def failed(log):
     return False
 
 
+def frame_slopes(time, signal, frames):
+    """Integration slope of each frame of a sequence, in V/s."""
+    slopes = []
+    for start, lit in zip(starts([lit.frame for lit in frames])[0], frames):
+        slopes.append(measure.slope(time, signal, start + lit.frame.integrate_start + SLOPE_GUARD[0],
+                                    start + lit.frame.hold_start - SLOPE_GUARD[1]))
+    return slopes
+
+
 def simulate(folder, name, code, frames, header, netlist):
     """Run one deck and return the integration slope of each frame, in V/s."""
     run_folder = Path(folder) / name
@@ -142,39 +212,52 @@ def simulate(folder, name, code, frames, header, netlist):
         raise TrimError(f"ngspice failed on {run_folder / 'deck.sp'} (see ngspice.log)")
     if operating_point_fell_back(result.stdout + result.stderr):
         raise TrimError(f"the operating point of {run_folder / 'deck.sp'} fell back to a transient one")
+    return read_slopes(run_folder, frames)
+
+
+def read_slopes(run_folder, frames):
+    """Integration slope of each frame from a run's table; a missing or garbled table fails."""
     try:
-        table = read(run_folder / "trim.dat", ["time", "v(out)"])
-        return [integration_slope(table["time"], table["v(out)"], index) for index in range(len(frames))]
+        table = read(Path(run_folder) / "trim.dat", ["time", "v(out)"])
+        return frame_slopes(table["time"], table["v(out)"], frames)
     except (WaveformError, measure.MeasureError) as error:
         raise TrimError(f"{run_folder}: {error}") from None
 
 
-def trim_corner(folder, header, netlist):
-    """Search the code at one corner and take the residuals at it. Returns the figures."""
+def at_search_conditions(header_text):
+    """The corner's header with its supply and temperature set to the tester's 1.8 V, 27 C."""
+    text, temps = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {SEARCH_TEMP}", header_text)
+    text, supplies = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={SEARCH_VDD}", text)
+    if temps != 1 or supplies != 1:
+        raise TrimError(f"the header sets the temperature {temps} and the supply {supplies} times, not once")
+    return text
+
+
+def search_code(folder, prefix, header, netlist):
     def evaluate(code):
-        return simulate(folder, f"search_{code:02d}", code, [(SEARCH_AMBIENT, 0.0)], header, netlist)[0]
+        return simulate(folder, f"{prefix}_{code:02d}", code, SEARCH_FRAMES, header, netlist)[0]
+    return search(evaluate)
 
-    code, neighbour, slopes = search(evaluate)
-    frames = [(ambient, 0.0) for ambient in EFFICIENCY_AMBIENTS] + [(0.0, REFERENCE_BEAM)]
-    final = simulate(folder, f"final_{code:02d}", code, frames, header, netlist)
-    reference = final[-1]
 
-    residuals = {ambient: measure.residual_pct(slope * REFERENCE_BEAM / ambient, reference)
-                 for ambient, slope in zip(EFFICIENCY_AMBIENTS, final)}
-    step = abs(slopes[code] - slopes[neighbour]) / reference * REFERENCE_BEAM
-    figures = {
-        "code": code,
-        "code_margin": code_margin(code),
-        "neighbour": neighbour,
-        "step_pa": step * 1e12,
-        "residual_2n_pa": residuals[SEARCH_AMBIENT] / 100 * SEARCH_AMBIENT * 1e12,
-        "residual_2n_pct": abs(residuals[SEARCH_AMBIENT]),
-        "efficiency_2n_pct": measure.efficiency_pct(residuals[SEARCH_AMBIENT]),
-        "efficiency_min_pct": measure.worst([measure.efficiency_pct(value) for value in residuals.values()],
-                                            "min"),
-    }
-    for ambient, residual in residuals.items():
-        figures[f"efficiency_{ambient * 1e9:g}n_pct"] = measure.efficiency_pct(residual)
+def trim_corner(folder, header, netlist):
+    """Search the code at 1.8 V, 27 C, judge it at the corner, and search at the corner for the record."""
+    header = Path(header)
+    search_header = Path(folder) / "search_header.spice"
+    search_header.write_text(at_search_conditions(header.read_text()))
+    same = search_header.read_text() == header.read_text()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        searched = pool.submit(search_code, folder, "search", search_header, netlist)
+        at_corner = None if same else pool.submit(search_code, folder, "corner_search", header, netlist)
+        code, neighbour, slopes = searched.result()
+        corner_code, corner_neighbour, corner_slopes = (code, neighbour, slopes) if same else at_corner.result()
+    final = simulate(folder, f"final_{code:02d}", code, JUDGED_FRAMES, header, netlist)
+
+    figures = {"code": code, "code_margin": code_margin(code), "neighbour": neighbour,
+               "code_at_corner": corner_code}
+    # the step is taken where both of its slopes and the reference beam were simulated
+    reference = next(slope for slope, lit in zip(final, JUDGED_FRAMES) if lit.beam)
+    figures["step_pa"] = step_pa(corner_slopes, corner_code, corner_neighbour, reference)
+    figures.update(judged_figures(final))
     return figures
 
 
@@ -229,15 +312,18 @@ def record(options):
         netlist = folder / "cells.spice"
         netlist.write_text("".join(cell.read_text() for cell in cells))
         header = corner_header(corners[name], config["spice"]["options"], folder)
+        search_header = folder / "search_header.spice"
         try:
-            figures = trim_corner(folder, header, netlist)
+            search_header.write_text(at_search_conditions(header.read_text()))
+            code, _, _ = search_code(folder, "search", search_header, netlist)
         except (TrimError, measure.MeasureError) as error:
             print(f"trim record {name}: {error}", file=sys.stderr)
             return 1
-        codes[name] = figures["code"]
-        print(f"{name}: " + ", ".join(f"{key} = {value:.4g}" for key, value in figures.items()))
+        codes[name] = code
+        print(f"{name}: code = {code}")
     lines = ["* Generated by make trim (python3 -m choral.trim record); do not edit.",
-             "* Trim codes found by the search at each corner, on the schematic short column."]
+             f"* Trim codes found by the search at {SEARCH_VDD} V, {SEARCH_TEMP} C on each process,"
+             " on the short column."]
     lines.append(".param " + " ".join(f"trim_code_{name}={code}" for name, code in codes.items()))
     Path(options.out).write_text("\n".join(lines) + "\n")
     return 0

@@ -98,3 +98,19 @@ def test_worst_in_both_orders(values):
     assert measure.worst(values, "max") == 99.0
     with pytest.raises(measure.MeasureError):
         measure.worst([], "min")
+
+
+def test_tracked_floor_of_a_clipping_follower():
+    inputs = np.round(np.arange(0.4, -0.005, -0.01), 3)
+    outputs = inputs + 0.002 + np.where(inputs < 0.12, (0.12 - inputs) * 0.5, 0.0)
+    # the error grows by half the distance below 0.12 V, so it reaches 1 mV at 0.118 V
+    assert measure.tracked_floor(inputs, outputs, reference=0.4) == pytest.approx(0.118, abs=1e-6)
+
+
+def test_tracked_floor_bounds_by_the_sweep_and_needs_a_falling_sweep():
+    inputs = np.round(np.arange(0.4, -0.005, -0.01), 3)
+    assert measure.tracked_floor(inputs, inputs + 0.003, reference=0.4) == pytest.approx(0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.tracked_floor(inputs[::-1], inputs[::-1], reference=0.4)
+    with pytest.raises(measure.MeasureError):
+        measure.tracked_floor(inputs, inputs, reference=0.6)

@@ -123,33 +123,91 @@ def test_a_fallen_back_operating_point_voids_the_run(tmp_path, capsys):
     assert post.main(["mismatch", "--folder", str(tmp_path)]) == 0
 
 
-def test_swing_ceiling_from_the_staircase(tmp_path):
+def staircases(time, ceiling, floor):
+    """Rising and falling staircases into followers that stop at ceiling and at floor, 1 mV offset."""
+    start, length = post.STAIRCASE["t_stair_start"], post.STAIRCASE["t_stair"]
+    stairs = np.floor((time - start) / length)
+    sweep_in = np.where(time < start, 0.4, 0.6 + 0.01 * stairs)
+    floor_in = np.where(time < start, 0.4, np.maximum(0.0, 0.4 - 0.01 * (1 + stairs)))
+    return sweep_in, np.minimum(sweep_in, ceiling) + 1e-3, floor_in, np.maximum(floor_in, floor) + 1e-3
+
+
+SWING_COLUMNS = ["time", "v(col)", "v(x)", "v(xpixel.int)", "v(sweep_in)", "v(sweep_out)", "v(floor_in)",
+                 "v(floor_out)"]
+
+
+@pytest.mark.parametrize("bottom, floor, margin", [(0.30, 0.15, (0.316 - 0.149) * 1e3),
+                                                   (0.40, 0.05, (0.901 - 0.62) * 1e3)])
+def test_swing_margin_at_both_ends(tmp_path, bottom, floor, margin):
     frame = Frame()
-    time = np.linspace(0, frame.length, 115001)
-    stairs = np.floor((time - post.STAIRCASE["t_stair_start"]) / post.STAIRCASE["t_stair"])
-    sweep_in = np.where(time < post.STAIRCASE["t_stair_start"], 0.4, 0.6 + 0.01 * stairs)
-    # 1 mV offset, and a follower that stops at 0.9 V
-    sweep_out = np.minimum(sweep_in, 0.9) + 1e-3
-    column = np.where(time > frame.integrate_start, 0.3 + 8000 * (time - frame.integrate_start), 0.0)
+    time = np.linspace(0, frame.length, 118001)
+    column = np.where(time > frame.integrate_start, bottom + 8000 * (time - frame.integrate_start), 0.0)
     column = np.minimum(column, 0.62)
-    write_table(tmp_path / "swing.dat", ["time", "v(col)", "v(x)", "v(xpixel.int)", "v(sweep_in)", "v(sweep_out)"],
-                [time, column, column + 0.6, column + 0.6, sweep_in, sweep_out])
+    write_table(tmp_path / "swing.dat", SWING_COLUMNS,
+                [time, column, column + 0.6, column + 0.6, *staircases(time, 0.9, floor)])
     figures = post.swing(tmp_path)
-    # the error reaches 1 mV one tenth of the way from the 0.90 V stair to the 0.91 V one
+    # the error reaches 1 mV a tenth of the way from the last tracked stair to the next
     assert figures["ceiling_v"] == pytest.approx(0.901, abs=1e-4)
-    assert figures["margin_mv"] == pytest.approx((0.901 - 0.62) * 1e3, abs=0.2)
+    assert figures["floor_v"] == pytest.approx(floor - 0.001, abs=1e-4)
+    assert figures["top_margin_mv"] == pytest.approx((0.901 - 0.62) * 1e3, abs=0.2)
+    # COL is read from 2 us into integration, 16 mV above where it starts
+    assert figures["bottom_margin_mv"] == pytest.approx((bottom + 0.016 - floor + 0.001) * 1e3, abs=0.2)
+    assert figures["margin_mv"] == pytest.approx(margin, abs=0.2)
 
 
 def test_swing_linearity_sees_a_slowing_top_half(tmp_path):
     frame = Frame()
-    time = np.linspace(0, frame.length, 115001)
-    sweep_in = np.where(time < post.STAIRCASE["t_stair_start"], 0.4,
-                        0.6 + 0.01 * np.floor((time - post.STAIRCASE["t_stair_start"]) / post.STAIRCASE["t_stair"]))
-    sweep_out = np.minimum(sweep_in, 0.9)
+    time = np.linspace(0, frame.length, 118001)
     since = np.clip(time - frame.integrate_start, 0, frame.hold_start - frame.integrate_start)
     middle = (frame.hold_start - frame.integrate_start) / 2
     # the top half rises at 80% of the bottom half's rate
     integration = 0.95 + 8750 * np.minimum(since, middle) + 0.8 * 8750 * np.clip(since - middle, 0, None)
-    write_table(tmp_path / "swing.dat", ["time", "v(col)", "v(x)", "v(xpixel.int)", "v(sweep_in)", "v(sweep_out)"],
-                [time, integration - 0.6, integration, integration, sweep_in, sweep_out])
+    write_table(tmp_path / "swing.dat", SWING_COLUMNS,
+                [time, integration - 0.6, integration, integration, *staircases(time, 0.9, 0.05)])
     assert post.swing(tmp_path)["linearity_pct"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_powerdown_averages_only_the_powered_down_window(tmp_path):
+    # 20 uA while active, 0.3 uA once powered down: an average that reached back into the
+    # active part would read several uA
+    timing = post.POWERDOWN
+    time = np.linspace(0, timing["t_end"], 60001)
+    supply = np.where(time < timing["t_down"], -20e-6, -0.3e-6)
+    reference = np.where(time < timing["t_down"], -1e-6, -2e-9)
+    write_table(tmp_path / "powerdown.dat", ["time", "i(vdda)", "i(viref)"], [time, supply, reference])
+    figures = post.powerdown(tmp_path)
+    assert figures["current_ua"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["iref_na"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_a_missing_log_fails(tmp_path):
+    with pytest.raises(post.measure.MeasureError):
+        post.check_log(tmp_path)
+    (tmp_path / "run.log").write_text("Note: transient op started\n")
+    with pytest.raises(post.measure.MeasureError):
+        post.check_log(tmp_path)
+    (tmp_path / "run.log").write_text("Initial Transient Solution\n")
+    post.check_log(tmp_path)
+
+
+BUFFER_LOG = """phase_margin_bottom_deg = {bottom}
+supply_ua = 10.7
+phase_margin_middle_deg = {middle}
+unity_gain_mhz = 3.1
+phase_margin_top_deg = {top}
+"""
+
+
+@pytest.mark.parametrize("margins", [(58.0, 71.0, 75.0), (75.0, 71.0, 58.0), (71.0, 58.0, 75.0)])
+def test_buffer_takes_the_worst_level_in_any_order(tmp_path, margins):
+    bottom, middle, top = margins
+    (tmp_path / "run.log").write_text(BUFFER_LOG.format(bottom=bottom, middle=middle, top=top))
+    assert post.buffer(tmp_path)["phase_margin_deg"] == pytest.approx(58.0)
+
+
+@pytest.mark.parametrize("text", [BUFFER_LOG.format(bottom=60, middle=61, top="nan-ish"),
+                                  "phase_margin_bottom_deg = 60\nphase_margin_middle_deg = 61\n"])
+def test_buffer_refuses_a_garbled_or_missing_level(tmp_path, text):
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(post.measure.MeasureError):
+        post.buffer(tmp_path)
