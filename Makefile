@@ -6,16 +6,16 @@ SHELL := bash
 .SHELLFLAGS := -o pipefail -ec
 CONFIG := signoff/choral.toml
 
-CELLS := pixel phase_driver column_bias column_load sample_hold buffer
+CELLS := pixel pixel_tile phase_driver column_bias column_load sample_hold buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist test signoff frame trim tolerance crossings clean
+.PHONY: all setup netlist layout layout-plot test signoff frame trim tolerance crossings clean
 
 all: netlist
 
 # SET-UP
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy scipy pytest matplotlib
 	mkdir -p $(HOME)/.xschem
 
 # NETLISTS
@@ -23,7 +23,7 @@ netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym | build/netlist
 	@mkdir -p $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/netlist/$*.log; rm -f $@; exit 1; }
@@ -31,12 +31,28 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym | build/netlist
 build/netlist:
 	mkdir -p $@
 
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/pixel_tile.gds
+
+build/layout/pixel_tile.gds: layout/pixel_tile.tcl
+	mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pixel_tile.tcl </dev/null >build/layout/magic.log 2>&1
+	@if grep -q 'Error parsing' build/layout/magic.log || [ ! -f $@ ]; then cat build/layout/magic.log; rm -f $@; exit 1; fi
+
+layout-plot: layout
+	$(PYTHON) -m choral.layout_plot build/layout/pixel_tile_flat.mag --out doc/plots/pixel_tile.png
+
 # CHECKS
-test: setup netlist
+test: setup netlist layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/tile.toml 2>&1 | tee build/signoff_tile.log
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 
-signoff: setup netlist
+signoff: setup netlist layout
+	signoff run signoff/tile.toml 2>&1 | tee build/signoff_tile.log
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 
 # MAIN JOB

@@ -22,6 +22,8 @@ US = 1e-6
 MEMORIZE = {"t_mem": 2e-6, "t_step": 152e-6, "t_samp": 252e-6, "t_conn": 253e-6, "t_end": 510e-6}
 WAKE = {"t_shoff": 20e-6, "t_seloff": 22e-6, "t_down": 25e-6, "t_wake": 1025e-6, "t_end": 1040e-6}
 POWERDOWN = {"t_down": 10e-6, "t_end": 60e-6}
+TILE = {"t_mem": 5e-6, "t_step": 155e-6, "t_end": 255e-6}
+TILE_TABLES = {"tile_row0.dat": ("00", "01"), "tile_row1.dat": ("10", "11")}
 STAIRCASE = {"t_stair_start": 5e-6, "t_stair": 1.1e-6}
 STAIR_GUARD = 0.05e-6
 
@@ -53,6 +55,34 @@ def memorize(folder):
         "gate_droop_uv": droop * 1e6,
         "gate_droop_pa": droop * per_volt * 1e12,
     }
+
+
+def memorized_settle(time, gate, t_mem, t_step, t_end):
+    """Settling time of the memory gate and its band, as in the memorize bench."""
+    first = measure.value_at(time, gate, t_step - 1 * US)
+    second = measure.value_at(time, gate, t_end - 1 * US)
+    band = abs(second - first)
+    before_step = time <= t_step
+    return measure.settle_time(time[before_step], gate[before_step], first, band, t_mem), band
+
+
+def tile(folder):
+    figures = {}
+    settles = []
+    for name, tags in TILE_TABLES.items():
+        # the gate columns come in the order the deck writes them; the names differ between
+        # the schematic and the extracted netlist
+        table = list(read(folder / name).values())
+        if len(table) != 1 + len(tags):
+            raise measure.MeasureError(f"{name}: expected {1 + len(tags)} columns, found {len(table)}")
+        time = table[0]
+        for tag, gate in zip(tags, table[1:]):
+            settle, band = memorized_settle(time, gate, TILE["t_mem"], TILE["t_step"], TILE["t_end"])
+            figures[f"settle_{tag}_us"] = settle / US
+            figures[f"band_{tag}_uv"] = band * 1e6
+            settles.append(settle)
+    figures["settle_us"] = max(settles) / US
+    return figures
 
 
 def wake(folder):
@@ -171,6 +201,7 @@ BENCHES = {
     "column": column,
     "powerdown": powerdown,
     "mismatch": mismatch,
+    "tile": tile,
 }
 
 
