@@ -42,9 +42,11 @@ cwire_vbc vbc 0 150f
 cwire_vcn vcn 0 150f
 cwire_col0 col0 0 150f
 cwire_col1 col1 0 150f
-cunused vbc1 0 150f
-cunused_vcn vcn1 0 150f
-cunused_vrst vrst1 0 150f
+* column 1's own bias lines carry the same loads; its VRST loop rings with a light load
+cwire_vbc1 vbc1 0 150f
+cwire_vcn1 vcn1 0 150f
+cwire_vrst1 vrst1 0 150f
+cidle_rows1 vrst1 0 14.8p
 
 * TILE
 xtile vdda 0 vrst vbc vcn col0 ib0 col1 ib1

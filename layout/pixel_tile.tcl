@@ -20,7 +20,8 @@ set strap_pitch 0.8
 set finger_pitch 0.48     ;# the generator's pitch for L 0.15 fingers
 
 # memory row and CMEM, measured from the tile centre corner
-set memory_y [expr {$pixel_height - 4.3}]
+# a wider MS lowers the memory row so that its gate via stays clear of the SAMP line
+set memory_y [expr {$pixel_height - 4.3 - max(0.0, ($ms_width - 2.1) / 2.0)}]
 set row_right [expr {$pixel_width - 1.1}]
 
 # HELPERS
@@ -279,7 +280,7 @@ via2 [stripe VCN] $vcn_y
 
 # VSS: M1 source and the row tap to the CMEM ring, the ring to the stripe
 set ring_join_y [expr {$cmem_ring_top - 0.085}]
-set vss_x 6.9
+set vss_x [expr {[dev M1 left] - 0.475}]
 hwire metal1 $memory_y $vss_x [dev M1 left] 0.3
 vwire metal1 $vss_x $ring_join_y [expr {$memory_y + 0.15}] 0.3
 hwire metal1 $ring_join_y $vss_x [expr {$cmem_ring_left + 0.2}] 0.29
