@@ -4,6 +4,9 @@ CHORAL tile: memorization of 0.5 nA in each pixel of the tile, from power-down
 * move for a 0.5% step of the ambient at t_step is the settling band. Rows share their column's
 * J line, so row 0 memorizes in the first run and row 1 in the second.
 
+.include $ROOT/build/netlist/column_bias.spice
+.include $ROOT/build/netlist/phase_driver.spice
+.include $ROOT/build/netlist/column_load.spice
 .param t_wake=1u t_pre=3u t_mem=5u t_step=155u t_end=255u t_edge=5n
 .param ambient=0.5n row=0
 .param active0={1-row} active1={row}

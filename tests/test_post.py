@@ -6,6 +6,7 @@ import pytest
 
 from choral import post
 from choral.phases import Frame
+from choral.waveform import WaveformError
 
 from test_waveform import write_table
 
@@ -153,3 +154,36 @@ def test_swing_linearity_sees_a_slowing_top_half(tmp_path):
     write_table(tmp_path / "swing.dat", ["time", "v(col)", "v(x)", "v(xpixel.int)", "v(sweep_in)", "v(sweep_out)"],
                 [time, integration - 0.6, integration, integration, sweep_in, sweep_out])
     assert post.swing(tmp_path)["linearity_pct"] == pytest.approx(20.0, abs=0.5)
+
+
+def tile_gate(time, tau, timing, start_step=0.4, final=0.47, band=18e-6):
+    since = np.clip(time - timing["t_mem"], 0, None)
+    gate = final + start_step * np.exp(-since / tau)
+    after = time > timing["t_step"]
+    gate[after] -= band * (1 - np.exp(-(time[after] - timing["t_step"]) / tau))
+    return gate
+
+
+def test_tile_takes_the_slowest_pixel(tmp_path):
+    timing = post.TILE
+    time = np.linspace(0, timing["t_end"], 100001)
+    taus = {"00": 6e-6, "01": 7e-6, "10": 9e-6, "11": 8e-6}
+    # the extracted netlist renames the probes, so the columns are read by position
+    write_table(tmp_path / "tile_row0.dat", ["time", "v(xtile.xpixel_00_g)", "v(xtile.xpixel_01_g)"],
+                [time, tile_gate(time, taus["00"], timing), tile_gate(time, taus["01"], timing)])
+    write_table(tmp_path / "tile_row1.dat", ["time", "v(xtile.xpixel_10.g)", "v(xtile.xpixel_11.g)"],
+                [time, tile_gate(time, taus["10"], timing), tile_gate(time, taus["11"], timing)])
+    figures = post.tile(tmp_path)
+    expected = {tag: tau * np.log(0.4 / 18e-6) * 1e6 for tag, tau in taus.items()}
+    for tag, value in expected.items():
+        assert figures[f"settle_{tag}_us"] == pytest.approx(value, rel=3e-3)
+    assert figures["settle_us"] == pytest.approx(expected["10"], rel=3e-3)
+
+
+def test_tile_refuses_a_missing_row(tmp_path):
+    timing = post.TILE
+    time = np.linspace(0, timing["t_end"], 1001)
+    write_table(tmp_path / "tile_row0.dat", ["time", "v(a)", "v(b)"],
+                [time, tile_gate(time, 6e-6, timing), tile_gate(time, 6e-6, timing)])
+    with pytest.raises(WaveformError):
+        post.tile(tmp_path)
