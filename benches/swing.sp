@@ -15,7 +15,7 @@ vpd pd 0 0
 
 * COLUMN BLOCKS AND ONE PIXEL
 xbias vdda 0 iref pd ib vbc vcn vrst vtrim vbn ibuf column_bias
-xdriver vdda 0 vtrim ph_rst ph_sub ph_samp ph_selj ph_sel ph_sh 0 0 0 0
+xdriver vdda 0 vtrim vbn pd ph_rst ph_sub ph_samp ph_selj ph_sel ph_sh 0 0 0 0
 + rst sub_n samp dumf dum0 dum1 dum2 dum3 selj_n sel sh phase_driver
 xpixel vdda 0 x ib vbc vcn vrst rst sub_n samp dumf dum0 dum1 dum2 dum3 selj_n sel col pixel
 xload vdda 0 col vbn pd column_load

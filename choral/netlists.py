@@ -29,7 +29,7 @@ def column_text(name, rows):
         "",
         "* COLUMN BLOCKS",
         "xbias VDDA VSSA IREF PD IB VBC VCN VRST VTRIM VBN IBUF column_bias",
-        "xdriver VDDA VSSA VTRIM " + " ".join(PHASES + TRIM)
+        "xdriver VDDA VSSA VTRIM VBN PD " + " ".join(PHASES + TRIM)
         + " RST SUB_N SAMP DUMF DUM0 DUM1 DUM2 DUM3 SELJ_N SEL SH phase_driver",
         "xload VDDA VSSA COL VBN PD column_load",
         "xhold VDDA VSSA COL HOLD SH sample_hold",

@@ -7,27 +7,29 @@ E {}
 C {iopin.sym} -700 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -700 -360 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -700 -320 0 0 {name=p3 lab=VTRIM}
-C {ipin.sym} -700 -280 0 0 {name=p4 lab=PH_RST}
-C {ipin.sym} -700 -240 0 0 {name=p5 lab=PH_SUB}
-C {ipin.sym} -700 -200 0 0 {name=p6 lab=PH_SAMP}
-C {ipin.sym} -700 -160 0 0 {name=p7 lab=PH_SELJ}
-C {ipin.sym} -700 -120 0 0 {name=p8 lab=PH_SEL}
-C {ipin.sym} -700 -80 0 0 {name=p9 lab=PH_SH}
-C {ipin.sym} -700 -40 0 0 {name=p10 lab=TRIM0}
-C {ipin.sym} -700 0 0 0 {name=p11 lab=TRIM1}
-C {ipin.sym} -700 40 0 0 {name=p12 lab=TRIM2}
-C {ipin.sym} -700 80 0 0 {name=p13 lab=TRIM3}
-C {opin.sym} -700 120 0 1 {name=p14 lab=RST}
-C {opin.sym} -700 160 0 1 {name=p15 lab=SUB_N}
-C {opin.sym} -700 200 0 1 {name=p16 lab=SAMP}
-C {opin.sym} -700 240 0 1 {name=p17 lab=DUMF}
-C {opin.sym} -700 280 0 1 {name=p18 lab=DUM0}
-C {opin.sym} -700 320 0 1 {name=p19 lab=DUM1}
-C {opin.sym} -700 360 0 1 {name=p20 lab=DUM2}
-C {opin.sym} -700 400 0 1 {name=p21 lab=DUM3}
-C {opin.sym} -700 440 0 1 {name=p22 lab=SELJ_N}
-C {opin.sym} -700 480 0 1 {name=p23 lab=SEL}
-C {opin.sym} -700 520 0 1 {name=p24 lab=SH}
+C {ipin.sym} -700 -280 0 0 {name=p4 lab=VBN}
+C {ipin.sym} -700 -240 0 0 {name=p5 lab=PD}
+C {ipin.sym} -700 -200 0 0 {name=p6 lab=PH_RST}
+C {ipin.sym} -700 -160 0 0 {name=p7 lab=PH_SUB}
+C {ipin.sym} -700 -120 0 0 {name=p8 lab=PH_SAMP}
+C {ipin.sym} -700 -80 0 0 {name=p9 lab=PH_SELJ}
+C {ipin.sym} -700 -40 0 0 {name=p10 lab=PH_SEL}
+C {ipin.sym} -700 0 0 0 {name=p11 lab=PH_SH}
+C {ipin.sym} -700 40 0 0 {name=p12 lab=TRIM0}
+C {ipin.sym} -700 80 0 0 {name=p13 lab=TRIM1}
+C {ipin.sym} -700 120 0 0 {name=p14 lab=TRIM2}
+C {ipin.sym} -700 160 0 0 {name=p15 lab=TRIM3}
+C {opin.sym} -700 200 0 1 {name=p16 lab=RST}
+C {opin.sym} -700 240 0 1 {name=p17 lab=SUB_N}
+C {opin.sym} -700 280 0 1 {name=p18 lab=SAMP}
+C {opin.sym} -700 320 0 1 {name=p19 lab=DUMF}
+C {opin.sym} -700 360 0 1 {name=p20 lab=DUM0}
+C {opin.sym} -700 400 0 1 {name=p21 lab=DUM1}
+C {opin.sym} -700 440 0 1 {name=p22 lab=DUM2}
+C {opin.sym} -700 480 0 1 {name=p23 lab=DUM3}
+C {opin.sym} -700 520 0 1 {name=p24 lab=SELJ_N}
+C {opin.sym} -700 560 0 1 {name=p25 lab=SEL}
+C {opin.sym} -700 600 0 1 {name=p26 lab=SH}
 T {SAMPLE EDGE} -300 -500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -400 0 0 {name=MAP W=0.84 L=0.15 nf=1 mult=1
 ad=0.2436 pd=2.26 as=0.2436 ps=2.26
@@ -74,14 +76,14 @@ C {lab_pin.sym} 120 -80 0 1 {name=l45 lab=SAMP_N_PASS}
 C {lab_pin.sym} 80 -50 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 120 -20 0 1 {name=l47 lab=SAMP_N}
 C {lab_pin.sym} 120 -50 0 1 {name=l48 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MCP W=1.0 L=0.15 nf=1 mult=1
-ad=0.29 pd=2.58 as=0.29 ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -430 0 1 {name=l49 lab=VDD}
-C {lab_pin.sym} 380 -400 0 0 {name=l50 lab=SAMP_N_PASS}
-C {lab_pin.sym} 420 -370 0 1 {name=l51 lab=SAMP}
-C {lab_pin.sym} 420 -400 0 1 {name=l52 lab=VDD}
-T {SAMP falls through MCN, 0.42 ns into the row line} 490 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MCP W=2 L=0.35 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 -430 0 1 {name=l300 lab=VSAMP}
+C {lab_pin.sym} 380 -400 0 0 {name=l301 lab=SAMP_N_PASS}
+C {lab_pin.sym} 420 -370 0 1 {name=l302 lab=SAMP}
+C {lab_pin.sym} 420 -400 0 1 {name=l303 lab=VSAMP}
+T {SAMP high is VSAMP; lvt because VSAMP is only about 1.2 V, body on source} 490 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MCN W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -89,14 +91,14 @@ C {lab_pin.sym} 420 -330 0 1 {name=l53 lab=SAMP}
 C {lab_pin.sym} 380 -300 0 0 {name=l54 lab=SAMP_N_PASS}
 C {lab_pin.sym} 420 -270 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 420 -300 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -150 0 0 {name=MDP W=1.0 L=0.15 nf=1 mult=1
-ad=0.29 pd=2.58 as=0.29 ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -180 0 1 {name=l57 lab=VDD}
-C {lab_pin.sym} 380 -150 0 0 {name=l58 lab=SAMP_COPY}
-C {lab_pin.sym} 420 -120 0 1 {name=l59 lab=DUMF}
-C {lab_pin.sym} 420 -150 0 1 {name=l60 lab=VDD}
-T {DUMF rises through MDP, three stages like SAMP} 490 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=MDP W=2 L=0.35 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 -180 0 1 {name=l304 lab=VSAMP}
+C {lab_pin.sym} 380 -150 0 0 {name=l305 lab=SAMP_COPY}
+C {lab_pin.sym} 420 -120 0 1 {name=l306 lab=DUMF}
+C {lab_pin.sym} 420 -150 0 1 {name=l307 lab=VSAMP}
+T {DUMF high is VSAMP, same device as MCP} 490 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -50 0 0 {name=MDN W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -402,3 +404,75 @@ C {lab_pin.sym} 1920 420 0 1 {name=l221 lab=SH}
 C {lab_pin.sym} 1880 450 0 0 {name=l222 lab=SH_N}
 C {lab_pin.sym} 1920 480 0 1 {name=l223 lab=VSS}
 C {lab_pin.sym} 1920 450 0 1 {name=l224 lab=VSS}
+T {SAMPLE LEVEL} -300 700 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 800 0 0 {name=MQIP W=0.84 L=0.15 nf=1 mult=1
+ad=0.2436 pd=2.26 as=0.2436 ps=2.26
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 770 0 1 {name=l308 lab=VDD}
+C {lab_pin.sym} -320 800 0 0 {name=l309 lab=PD}
+C {lab_pin.sym} -280 830 0 1 {name=l310 lab=PDB}
+C {lab_pin.sym} -280 800 0 1 {name=l311 lab=VDD}
+T {static inverter} -210 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 900 0 0 {name=MQIN W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 870 0 1 {name=l312 lab=PDB}
+C {lab_pin.sym} -320 900 0 0 {name=l313 lab=PD}
+C {lab_pin.sym} -280 930 0 1 {name=l314 lab=VSS}
+C {lab_pin.sym} -280 900 0 1 {name=l315 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -300 1050 0 0 {name=MQK W=2 L=4 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 1020 0 1 {name=l316 lab=LEVEL_BIAS}
+C {lab_pin.sym} -320 1050 0 0 {name=l317 lab=VBN}
+C {lab_pin.sym} -280 1080 0 1 {name=l318 lab=VSS}
+C {lab_pin.sym} -280 1050 0 1 {name=l319 lab=VSS}
+T {2/4 against the 8/4 IREF diode: about 250 nA} -210 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 800 0 0 {name=MQD W=1 L=2 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 770 0 1 {name=l320 lab=VDD}
+C {lab_pin.sym} 80 800 0 0 {name=l321 lab=LEVEL_BIAS}
+C {lab_pin.sym} 120 830 0 1 {name=l322 lab=LEVEL_BIAS}
+C {lab_pin.sym} 120 800 0 1 {name=l323 lab=VDD}
+T {mirror 1:1} 190 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 900 0 0 {name=MQO W=1 L=2 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 870 0 1 {name=l324 lab=VDD}
+C {lab_pin.sym} 80 900 0 0 {name=l325 lab=LEVEL_BIAS}
+C {lab_pin.sym} 120 930 0 1 {name=l326 lab=VSAMP}
+C {lab_pin.sym} 120 900 0 1 {name=l327 lab=VDD}
+T {same unit as MQD, saturated with VSAMP 0.33 V under VDD at 1.62 V, ss, 0 C} 190 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1050 0 0 {name=MQC W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1020 0 1 {name=l328 lab=VDD}
+C {lab_pin.sym} 80 1050 0 0 {name=l329 lab=PDB}
+C {lab_pin.sym} 120 1080 0 1 {name=l330 lab=LEVEL_BIAS}
+C {lab_pin.sym} 120 1050 0 1 {name=l331 lab=VDD}
+T {turns MQO off in power-down} 190 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 800 0 0 {name=MRS W=4.2 L=0.15 nf=1 mult=1
+ad=1.218 pd=8.98 as=1.218 ps=8.98
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 770 0 1 {name=l332 lab=VSAMP}
+C {lab_pin.sym} 680 800 0 0 {name=l333 lab=VSAMP}
+C {lab_pin.sym} 720 830 0 1 {name=l334 lab=LEVEL_FOOT}
+C {lab_pin.sym} 720 800 0 1 {name=l335 lab=VSS}
+T {switch replica: VSAMP sits one switch Vgs above the memory gate} 790 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 900 0 0 {name=MRM W=36 L=4 nf=1 mult=1
+ad=10.44 pd=72.58 as=10.44 ps=72.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 870 0 1 {name=l336 lab=LEVEL_FOOT}
+C {lab_pin.sym} 680 900 0 0 {name=l337 lab=LEVEL_FOOT}
+C {lab_pin.sym} 720 930 0 1 {name=l338 lab=VSS}
+C {lab_pin.sym} 720 900 0 1 {name=l339 lab=VSS}
+T {36 units of M1 at its current density: sits at G} 790 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1050 0 0 {name=MQCAP W=8 L=8 nf=1 mult=1
+ad=2.32 pd=16.58 as=2.32 ps=16.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 1020 0 1 {name=l340 lab=VSS}
+C {lab_pin.sym} 680 1050 0 0 {name=l341 lab=VSAMP}
+C {lab_pin.sym} 720 1080 0 1 {name=l342 lab=VSS}
+C {lab_pin.sym} 720 1050 0 1 {name=l343 lab=VSS}
+T {decap 8x8, about 0.5 pF: holds VSAMP through the DUMF edge} 790 1040 0 0 0.2 0.2 {}

@@ -48,8 +48,8 @@ C {lab_pin.sym} -180 -130 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} -180 -160 0 1 {name=l30 lab=VSS}
 T {accumulation in n-well tied to VSS, 7.0 to 7.5 fF/um2 at G = 0.35 to 0.6 V, so about 1 pF} -110 -170 0 0 0.2 0.2 {}
 T {SAMPLE SWITCH AND DUMMIES} 400 -480 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MS W=2.1 L=0.15 nf=1 mult=1
-ad=0.609 pd=4.78 as=0.609 ps=4.78
+C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MS W=5.8 L=0.15 nf=1 mult=1
+ad=1.682 pd=12.18 as=1.682 ps=12.18
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 1 {name=l33 lab=X}
 C {lab_pin.sym} 380 -400 0 0 {name=l34 lab=SAMP}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 420 -370 0 1 {name=l35 lab=G}
 C {lab_pin.sym} 420 -400 0 1 {name=l36 lab=VSS}
 T {W=2.1 puts the trim code at 7 (tt), 4 (ss), 11 (ff)} 490 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MDF W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+ad=0.0647 pd=0.7544 as=0.0647 ps=0.7544
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l37 lab=G}
 C {lab_pin.sym} 380 -300 0 0 {name=l38 lab=DUMF}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 420 -270 0 1 {name=l39 lab=G}
 C {lab_pin.sym} 420 -300 0 1 {name=l40 lab=VSS}
 T {minimum size, cancels part of the switch channel charge over corners} 490 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -180 0 0 {name=MT1 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+ad=0.0647 pd=0.7544 as=0.0647 ps=0.7544
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -210 0 1 {name=l41 lab=G}
 C {lab_pin.sym} 380 -180 0 0 {name=l42 lab=DUM0}
@@ -73,14 +73,14 @@ C {lab_pin.sym} 420 -150 0 1 {name=l43 lab=G}
 C {lab_pin.sym} 420 -180 0 1 {name=l44 lab=VSS}
 T {DUM0: 1 x 0.42/0.15, swings to VTRIM and moves overlap charge only} 560 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -80 0 0 {name=MT2 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+ad=0.0647 pd=0.7544 as=0.0647 ps=0.7544
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -110 0 1 {name=l45 lab=G}
 C {lab_pin.sym} 380 -80 0 0 {name=l46 lab=DUM1}
 C {lab_pin.sym} 420 -50 0 1 {name=l47 lab=G}
 C {lab_pin.sym} 420 -80 0 1 {name=l48 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -80 0 0 {name=MT3 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+ad=0.0647 pd=0.7544 as=0.0647 ps=0.7544
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -110 0 1 {name=l49 lab=G}
 C {lab_pin.sym} 540 -80 0 0 {name=l50 lab=DUM1}
@@ -88,28 +88,28 @@ C {lab_pin.sym} 580 -50 0 1 {name=l51 lab=G}
 C {lab_pin.sym} 580 -80 0 1 {name=l52 lab=VSS}
 T {DUM1: 2 x 0.42/0.15, swings to VTRIM and moves overlap charge only} 720 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 20 0 0 {name=MT4 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+ad=0.0647 pd=0.7544 as=0.0647 ps=0.7544
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -10 0 1 {name=l53 lab=G}
 C {lab_pin.sym} 380 20 0 0 {name=l54 lab=DUM2}
 C {lab_pin.sym} 420 50 0 1 {name=l55 lab=G}
 C {lab_pin.sym} 420 20 0 1 {name=l56 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 560 20 0 0 {name=MT5 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+ad=0.0647 pd=0.7544 as=0.0647 ps=0.7544
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -10 0 1 {name=l57 lab=G}
 C {lab_pin.sym} 540 20 0 0 {name=l58 lab=DUM2}
 C {lab_pin.sym} 580 50 0 1 {name=l59 lab=G}
 C {lab_pin.sym} 580 20 0 1 {name=l60 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 720 20 0 0 {name=MT6 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+ad=0.0647 pd=0.7544 as=0.0647 ps=0.7544
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -10 0 1 {name=l61 lab=G}
 C {lab_pin.sym} 700 20 0 0 {name=l62 lab=DUM2}
 C {lab_pin.sym} 740 50 0 1 {name=l63 lab=G}
 C {lab_pin.sym} 740 20 0 1 {name=l64 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 880 20 0 0 {name=MT7 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+ad=0.0647 pd=0.7544 as=0.0647 ps=0.7544
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 -10 0 1 {name=l65 lab=G}
 C {lab_pin.sym} 860 20 0 0 {name=l66 lab=DUM2}
@@ -117,56 +117,56 @@ C {lab_pin.sym} 900 50 0 1 {name=l67 lab=G}
 C {lab_pin.sym} 900 20 0 1 {name=l68 lab=VSS}
 T {DUM2: 4 x 0.42/0.15, swings to VTRIM and moves overlap charge only} 1040 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 120 0 0 {name=MT8 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+ad=0.0647 pd=0.7544 as=0.0647 ps=0.7544
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 90 0 1 {name=l69 lab=G}
 C {lab_pin.sym} 380 120 0 0 {name=l70 lab=DUM3}
 C {lab_pin.sym} 420 150 0 1 {name=l71 lab=G}
 C {lab_pin.sym} 420 120 0 1 {name=l72 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 560 120 0 0 {name=MT9 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+ad=0.0647 pd=0.7544 as=0.0647 ps=0.7544
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 90 0 1 {name=l73 lab=G}
 C {lab_pin.sym} 540 120 0 0 {name=l74 lab=DUM3}
 C {lab_pin.sym} 580 150 0 1 {name=l75 lab=G}
 C {lab_pin.sym} 580 120 0 1 {name=l76 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 720 120 0 0 {name=MT10 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+ad=0.0647 pd=0.7544 as=0.0647 ps=0.7544
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 90 0 1 {name=l77 lab=G}
 C {lab_pin.sym} 700 120 0 0 {name=l78 lab=DUM3}
 C {lab_pin.sym} 740 150 0 1 {name=l79 lab=G}
 C {lab_pin.sym} 740 120 0 1 {name=l80 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 880 120 0 0 {name=MT11 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+ad=0.0647 pd=0.7544 as=0.0647 ps=0.7544
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 90 0 1 {name=l81 lab=G}
 C {lab_pin.sym} 860 120 0 0 {name=l82 lab=DUM3}
 C {lab_pin.sym} 900 150 0 1 {name=l83 lab=G}
 C {lab_pin.sym} 900 120 0 1 {name=l84 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 120 0 0 {name=MT12 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+ad=0.0647 pd=0.7544 as=0.0647 ps=0.7544
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 90 0 1 {name=l85 lab=G}
 C {lab_pin.sym} 1020 120 0 0 {name=l86 lab=DUM3}
 C {lab_pin.sym} 1060 150 0 1 {name=l87 lab=G}
 C {lab_pin.sym} 1060 120 0 1 {name=l88 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 120 0 0 {name=MT13 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+ad=0.0647 pd=0.7544 as=0.0647 ps=0.7544
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 90 0 1 {name=l89 lab=G}
 C {lab_pin.sym} 1180 120 0 0 {name=l90 lab=DUM3}
 C {lab_pin.sym} 1220 150 0 1 {name=l91 lab=G}
 C {lab_pin.sym} 1220 120 0 1 {name=l92 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 120 0 0 {name=MT14 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+ad=0.0647 pd=0.7544 as=0.0647 ps=0.7544
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 90 0 1 {name=l93 lab=G}
 C {lab_pin.sym} 1340 120 0 0 {name=l94 lab=DUM3}
 C {lab_pin.sym} 1380 150 0 1 {name=l95 lab=G}
 C {lab_pin.sym} 1380 120 0 1 {name=l96 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 120 0 0 {name=MT15 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+ad=0.0647 pd=0.7544 as=0.0647 ps=0.7544
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 90 0 1 {name=l97 lab=G}
 C {lab_pin.sym} 1500 120 0 0 {name=l98 lab=DUM3}
