@@ -83,7 +83,7 @@ C {lab_pin.sym} 420 -430 0 1 {name=l300 lab=VSAMP}
 C {lab_pin.sym} 380 -400 0 0 {name=l301 lab=SAMP_N_PASS}
 C {lab_pin.sym} 420 -370 0 1 {name=l302 lab=SAMP}
 C {lab_pin.sym} 420 -400 0 1 {name=l303 lab=VSAMP}
-T {SAMP high is VSAMP; lvt because VSAMP is only about 1.2 V, body on source} 490 -410 0 0 0.2 0.2 {}
+T {SAMP high is VSAMP, lvt for drive at 1 V, body on source} 490 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MCN W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -94,10 +94,10 @@ C {lab_pin.sym} 420 -300 0 1 {name=l56 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=MDP W=2 L=0.35 nf=1 mult=1
 ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 -180 0 1 {name=l304 lab=VSAMP}
-C {lab_pin.sym} 380 -150 0 0 {name=l305 lab=SAMP_COPY}
-C {lab_pin.sym} 420 -120 0 1 {name=l306 lab=DUMF}
-C {lab_pin.sym} 420 -150 0 1 {name=l307 lab=VSAMP}
+C {lab_pin.sym} 420 -180 0 1 {name=l400 lab=DUMF_TOP}
+C {lab_pin.sym} 380 -150 0 0 {name=l401 lab=SAMP_COPY}
+C {lab_pin.sym} 420 -120 0 1 {name=l402 lab=DUMF}
+C {lab_pin.sym} 420 -150 0 1 {name=l403 lab=VSAMP}
 T {DUMF high is VSAMP, same device as MCP} 490 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -50 0 0 {name=MDN W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
@@ -120,7 +120,7 @@ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 1 {name=l69 lab=TRIM0_N}
 C {lab_pin.sym} 780 -300 0 0 {name=l70 lab=TRIM0}
-C {lab_pin.sym} 820 -270 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 820 -270 0 1 {name=l71 lab=TRIM0_SERIES}
 C {lab_pin.sym} 820 -300 0 1 {name=l72 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -150 0 0 {name=MU0 W=8 L=0.35 nf=1 mult=1
 ad=2.32 pd=16.58 as=2.32 ps=16.58
@@ -167,7 +167,7 @@ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -330 0 1 {name=l93 lab=TRIM1_N}
 C {lab_pin.sym} 1280 -300 0 0 {name=l94 lab=TRIM1}
-C {lab_pin.sym} 1320 -270 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 1320 -270 0 1 {name=l95 lab=TRIM1_SERIES}
 C {lab_pin.sym} 1320 -300 0 1 {name=l96 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -150 0 0 {name=MU1 W=8 L=0.35 nf=1 mult=1
 ad=2.32 pd=16.58 as=2.32 ps=16.58
@@ -210,7 +210,7 @@ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -330 0 1 {name=l117 lab=TRIM2_N}
 C {lab_pin.sym} 1780 -300 0 0 {name=l118 lab=TRIM2}
-C {lab_pin.sym} 1820 -270 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 1820 -270 0 1 {name=l119 lab=TRIM2_SERIES}
 C {lab_pin.sym} 1820 -300 0 1 {name=l120 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -150 0 0 {name=MU2 W=8 L=0.35 nf=1 mult=1
 ad=2.32 pd=16.58 as=2.32 ps=16.58
@@ -253,7 +253,7 @@ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 -330 0 1 {name=l141 lab=TRIM3_N}
 C {lab_pin.sym} 2280 -300 0 0 {name=l142 lab=TRIM3}
-C {lab_pin.sym} 2320 -270 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 2320 -270 0 1 {name=l143 lab=TRIM3_SERIES}
 C {lab_pin.sym} 2320 -300 0 1 {name=l144 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -150 0 0 {name=MU3 W=8 L=0.35 nf=1 mult=1
 ad=2.32 pd=16.58 as=2.32 ps=16.58
@@ -443,7 +443,7 @@ C {lab_pin.sym} 120 870 0 1 {name=l324 lab=VDD}
 C {lab_pin.sym} 80 900 0 0 {name=l325 lab=LEVEL_BIAS}
 C {lab_pin.sym} 120 930 0 1 {name=l326 lab=VSAMP}
 C {lab_pin.sym} 120 900 0 1 {name=l327 lab=VDD}
-T {same unit as MQD, saturated with VSAMP 0.33 V under VDD at 1.62 V, ss, 0 C} 190 890 0 0 0.2 0.2 {}
+T {same unit as MQD, at least 0.48 V of headroom at 1.62 V, 0 C} 190 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1050 0 0 {name=MQC W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -459,7 +459,7 @@ C {lab_pin.sym} 720 770 0 1 {name=l332 lab=VSAMP}
 C {lab_pin.sym} 680 800 0 0 {name=l333 lab=VSAMP}
 C {lab_pin.sym} 720 830 0 1 {name=l334 lab=LEVEL_FOOT}
 C {lab_pin.sym} 720 800 0 1 {name=l335 lab=VSS}
-T {switch replica: VSAMP sits one switch Vgs above the memory gate} 790 790 0 0 0.2 0.2 {}
+T {switch replica at 60 nA per um: VSAMP sits one switch Vgs above G and falls with temperature like VTRIM} 790 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 900 0 0 {name=MRM W=36 L=4 nf=1 mult=1
 ad=10.44 pd=72.58 as=10.44 ps=72.58
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -468,11 +468,100 @@ C {lab_pin.sym} 680 900 0 0 {name=l337 lab=LEVEL_FOOT}
 C {lab_pin.sym} 720 930 0 1 {name=l338 lab=VSS}
 C {lab_pin.sym} 720 900 0 1 {name=l339 lab=VSS}
 T {36 units of M1 at its current density: sits at G} 790 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1050 0 0 {name=MQCAP W=8 L=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 1050 0 0 {name=MQCAP W=8 L=4 nf=1 mult=1
 ad=2.32 pd=16.58 as=2.32 ps=16.58
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1020 0 1 {name=l340 lab=VSS}
 C {lab_pin.sym} 680 1050 0 0 {name=l341 lab=VSAMP}
 C {lab_pin.sym} 720 1080 0 1 {name=l342 lab=VSS}
 C {lab_pin.sym} 720 1050 0 1 {name=l343 lab=VSS}
-T {decap 8x8, about 0.5 pF: holds VSAMP through the DUMF edge} 790 1040 0 0 0.2 0.2 {}
+T {decap 8x4, about 0.27 pF} 790 1040 0 0 0.2 0.2 {}
+T {DUMMY ENABLE} 100 1200 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1300 0 0 {name=MEP W=0.84 L=0.15 nf=1 mult=1
+ad=0.2436 pd=2.26 as=0.2436 ps=2.26
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1270 0 1 {name=l404 lab=VDD}
+C {lab_pin.sym} 80 1300 0 0 {name=l405 lab=PH_SELJ}
+C {lab_pin.sym} 120 1330 0 1 {name=l406 lab=ENABLE_N}
+C {lab_pin.sym} 120 1300 0 1 {name=l407 lab=VDD}
+T {dummies only from sample to the end of hold, low in power-down} 190 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=MEN W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1370 0 1 {name=l408 lab=ENABLE_N}
+C {lab_pin.sym} 80 1400 0 0 {name=l409 lab=PH_SELJ}
+C {lab_pin.sym} 120 1430 0 1 {name=l410 lab=VSS}
+C {lab_pin.sym} 120 1400 0 1 {name=l411 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1300 0 0 {name=MDE W=4 L=0.35 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1270 0 1 {name=l412 lab=VSAMP}
+C {lab_pin.sym} 380 1300 0 0 {name=l413 lab=ENABLE_N}
+C {lab_pin.sym} 420 1330 0 1 {name=l414 lab=DUMF_TOP}
+C {lab_pin.sym} 420 1300 0 1 {name=l415 lab=VSAMP}
+T {static, twice MDP so the DUMF edge is still set by MDP} 490 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=MDG W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1370 0 1 {name=l416 lab=DUMF}
+C {lab_pin.sym} 380 1400 0 0 {name=l417 lab=ENABLE_N}
+C {lab_pin.sym} 420 1430 0 1 {name=l418 lab=VSS}
+C {lab_pin.sym} 420 1400 0 1 {name=l419 lab=VSS}
+T {holds DUMF low outside the frame} 490 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1300 0 0 {name=MT0Q W=0.84 L=0.15 nf=1 mult=1
+ad=0.2436 pd=2.26 as=0.2436 ps=2.26
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1270 0 1 {name=l420 lab=VDD}
+C {lab_pin.sym} 780 1300 0 0 {name=l421 lab=PH_SELJ}
+C {lab_pin.sym} 820 1330 0 1 {name=l422 lab=TRIM0_N}
+C {lab_pin.sym} 820 1300 0 1 {name=l423 lab=VDD}
+T {NAND with TRIM, static} 890 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=MT0M W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1370 0 1 {name=l424 lab=TRIM0_SERIES}
+C {lab_pin.sym} 780 1400 0 0 {name=l425 lab=PH_SELJ}
+C {lab_pin.sym} 820 1430 0 1 {name=l426 lab=VSS}
+C {lab_pin.sym} 820 1400 0 1 {name=l427 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1300 0 0 {name=MT1Q W=0.84 L=0.15 nf=1 mult=1
+ad=0.2436 pd=2.26 as=0.2436 ps=2.26
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 1270 0 1 {name=l428 lab=VDD}
+C {lab_pin.sym} 1280 1300 0 0 {name=l429 lab=PH_SELJ}
+C {lab_pin.sym} 1320 1330 0 1 {name=l430 lab=TRIM1_N}
+C {lab_pin.sym} 1320 1300 0 1 {name=l431 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1400 0 0 {name=MT1M W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 1370 0 1 {name=l432 lab=TRIM1_SERIES}
+C {lab_pin.sym} 1280 1400 0 0 {name=l433 lab=PH_SELJ}
+C {lab_pin.sym} 1320 1430 0 1 {name=l434 lab=VSS}
+C {lab_pin.sym} 1320 1400 0 1 {name=l435 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1300 0 0 {name=MT2Q W=0.84 L=0.15 nf=1 mult=1
+ad=0.2436 pd=2.26 as=0.2436 ps=2.26
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1270 0 1 {name=l436 lab=VDD}
+C {lab_pin.sym} 1780 1300 0 0 {name=l437 lab=PH_SELJ}
+C {lab_pin.sym} 1820 1330 0 1 {name=l438 lab=TRIM2_N}
+C {lab_pin.sym} 1820 1300 0 1 {name=l439 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1400 0 0 {name=MT2M W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1370 0 1 {name=l440 lab=TRIM2_SERIES}
+C {lab_pin.sym} 1780 1400 0 0 {name=l441 lab=PH_SELJ}
+C {lab_pin.sym} 1820 1430 0 1 {name=l442 lab=VSS}
+C {lab_pin.sym} 1820 1400 0 1 {name=l443 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1300 0 0 {name=MT3Q W=0.84 L=0.15 nf=1 mult=1
+ad=0.2436 pd=2.26 as=0.2436 ps=2.26
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1270 0 1 {name=l444 lab=VDD}
+C {lab_pin.sym} 2280 1300 0 0 {name=l445 lab=PH_SELJ}
+C {lab_pin.sym} 2320 1330 0 1 {name=l446 lab=TRIM3_N}
+C {lab_pin.sym} 2320 1300 0 1 {name=l447 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1400 0 0 {name=MT3M W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1370 0 1 {name=l448 lab=TRIM3_SERIES}
+C {lab_pin.sym} 2280 1400 0 0 {name=l449 lab=PH_SELJ}
+C {lab_pin.sym} 2320 1430 0 1 {name=l450 lab=VSS}
+C {lab_pin.sym} 2320 1400 0 1 {name=l451 lab=VSS}

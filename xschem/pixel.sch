@@ -48,14 +48,15 @@ C {lab_pin.sym} -180 -130 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} -180 -160 0 1 {name=l30 lab=VSS}
 T {accumulation in n-well tied to VSS, 7.0 to 7.5 fF/um2 at G = 0.35 to 0.6 V, so about 1 pF} -110 -170 0 0 0.2 0.2 {}
 T {SAMPLE SWITCH AND DUMMIES} 400 -480 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MS W=5.8 L=0.15 nf=1 mult=1
-ad=1.682 pd=12.18 as=1.682 ps=12.18
+T {MDF and MT1 to MT15 are drawn in one row of 17 shared diffusions (0.42 x 0.29), all on G, so each terminal carries 1/32 of their area and perimeter} 400 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MS W=5.8 L=0.15 nf=2 mult=1
+ad=0.841 pd=6.38 as=1.682 ps=12.76
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -430 0 1 {name=l33 lab=X}
+C {lab_pin.sym} 420 -430 0 1 {name=l33 lab=G}
 C {lab_pin.sym} 380 -400 0 0 {name=l34 lab=SAMP}
-C {lab_pin.sym} 420 -370 0 1 {name=l35 lab=G}
+C {lab_pin.sym} 420 -370 0 1 {name=l35 lab=X}
 C {lab_pin.sym} 420 -400 0 1 {name=l36 lab=VSS}
-T {W=2.1 puts the trim code at 7 (tt), 4 (ss), 11 (ff)} 490 -410 0 0 0.2 0.2 {}
+T {5.8/0.15 in two fingers with G on the middle diffusion: code 7 at 1.8 V, 27 C on tt, ss and ff} 490 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MDF W=0.42 L=0.15 nf=1 mult=1
 ad=0.0647 pd=0.7544 as=0.0647 ps=0.7544
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -63,7 +64,7 @@ C {lab_pin.sym} 420 -330 0 1 {name=l37 lab=G}
 C {lab_pin.sym} 380 -300 0 0 {name=l38 lab=DUMF}
 C {lab_pin.sym} 420 -270 0 1 {name=l39 lab=G}
 C {lab_pin.sym} 420 -300 0 1 {name=l40 lab=VSS}
-T {minimum size, cancels part of the switch channel charge over corners} 490 -310 0 0 0.2 0.2 {}
+T {one unit of the dummy row, swings to VSAMP like the switch} 490 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -180 0 0 {name=MT1 W=0.42 L=0.15 nf=1 mult=1
 ad=0.0647 pd=0.7544 as=0.0647 ps=0.7544
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
