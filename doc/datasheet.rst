@@ -72,8 +72,10 @@ Frame
 
 A frame at 1 MHz runs precharge (2 cycles), memorize (MEM_COUNT, 60 in the benches), sample (1),
 connect (1), integrate (INT_COUNT, 40 in the benches), hold (3) and read (8). The phase driver
-makes DUMF the full-swing complement of SAMP and DUM[k] = TRIM[k] and not SAMP at the VTRIM level,
-in every phase. The benches' timing is generated from ``choral/phases.py``.
+raises DUMF, and DUM[k] where TRIM[k] is set, from sample to the end of hold, and holds them low in
+power-down, wake, precharge, memorize and read. SAMP and DUMF swing to VSAMP, a level that the
+phase driver holds one switch Vgs above a replica of the memory gate, so the charge that either one
+moves does not follow the supply. DUM[k] swing to VTRIM. The benches' timing is generated from ``choral/phases.py``.
 
 Main function
 -------------

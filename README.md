@@ -6,8 +6,9 @@ same current again while the beam is on, so only the beam's charge reaches the i
 The slice holds 64 pixels on one column bus, the column bias, the column load, a sample-and-hold
 and a two-stage Miller buffer, with the phase drivers of the selected row.
 
-The memory's charge injection is cancelled by a dummy switch in two parts: a fixed full-swing
-section that tracks the sampling switch over corners, and four binary-weighted trim segments that
+The memory's charge injection is cancelled by a dummy switch in two parts: a fixed section that
+swings, like the sampling switch, to a level held one switch Vgs above a replica of the memory
+gate, so that neither charge follows the supply, and four binary-weighted trim segments that
 swing only to VTRIM, below their channel onset, so that each code step moves overlap charge alone
 (28 to 31 pA at 2 nA of ambient over tt, ss and ff, from the trim bench of the run below, on the
 schematic). A production trim searches the 4-bit code at 2 nA with the beam off.
