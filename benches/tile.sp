@@ -61,7 +61,7 @@ xtile vdda 0 vrst vbc vcn col0 ib0 col1 ib1
 
 * PHASE DRIVERS, one a pixel
 * the selected row runs precharge and memorize, the other stays idle (reset and SUB on)
-.subckt tile_phases vdda vtrim rst sub_n samp dumf dum0 dum1 dum2 dum3 selj_n sel
+.subckt tile_phases vdda vtrim vbn pd rst sub_n samp dumf dum0 dum1 dum2 dum3 selj_n sel
 + active=1 t_pre=3u t_mem=5u t_edge=5n
 vph_rst ph_rst_source 0 {vdd}
 vph_sub ph_sub_source 0 pwl(0 {vdd} {t_mem} {vdd} {t_mem+t_edge} {vdd*(1-active)})
@@ -75,17 +75,17 @@ rph_samp ph_samp_source ph_samp 1k
 rph_selj ph_selj_source ph_selj 1k
 rph_sel ph_sel_source ph_sel 1k
 rph_sh ph_sh_source ph_sh 1k
-xdriver vdda 0 vtrim ph_rst ph_sub ph_samp ph_selj ph_sel ph_sh 0 0 0 0
+xdriver vdda 0 vtrim vbn pd ph_rst ph_sub ph_samp ph_selj ph_sel ph_sh 0 0 0 0
 + rst sub_n samp dumf dum0 dum1 dum2 dum3 selj_n sel sh phase_driver
 .ends tile_phases
 
-xphases_00 vdda vtrim rst_00 sub_n_00 samp_00 dumf_00 dum0_00 dum1_00 dum2_00 dum3_00 selj_n_00 sel_00 tile_phases
+xphases_00 vdda vtrim vbn0 pd rst_00 sub_n_00 samp_00 dumf_00 dum0_00 dum1_00 dum2_00 dum3_00 selj_n_00 sel_00 tile_phases
 + active={active0} t_pre={t_pre} t_mem={t_mem} t_edge={t_edge}
-xphases_01 vdda vtrim rst_01 sub_n_01 samp_01 dumf_01 dum0_01 dum1_01 dum2_01 dum3_01 selj_n_01 sel_01 tile_phases
+xphases_01 vdda vtrim vbn0 pd rst_01 sub_n_01 samp_01 dumf_01 dum0_01 dum1_01 dum2_01 dum3_01 selj_n_01 sel_01 tile_phases
 + active={active0} t_pre={t_pre} t_mem={t_mem} t_edge={t_edge}
-xphases_10 vdda vtrim rst_10 sub_n_10 samp_10 dumf_10 dum0_10 dum1_10 dum2_10 dum3_10 selj_n_10 sel_10 tile_phases
+xphases_10 vdda vtrim vbn0 pd rst_10 sub_n_10 samp_10 dumf_10 dum0_10 dum1_10 dum2_10 dum3_10 selj_n_10 sel_10 tile_phases
 + active={active1} t_pre={t_pre} t_mem={t_mem} t_edge={t_edge}
-xphases_11 vdda vtrim rst_11 sub_n_11 samp_11 dumf_11 dum0_11 dum1_11 dum2_11 dum3_11 selj_n_11 sel_11 tile_phases
+xphases_11 vdda vtrim vbn0 pd rst_11 sub_n_11 samp_11 dumf_11 dum0_11 dum1_11 dum2_11 dum3_11 selj_n_11 sel_11 tile_phases
 + active={active1} t_pre={t_pre} t_mem={t_mem} t_edge={t_edge}
 
 * PHOTODIODES
