@@ -1,7 +1,9 @@
 # PARAMETERS
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
-set ms_width 2.1          ;# sampling switch MS, L 0.15
+set ms_width 5.8          ;# sampling switch MS, total width, L 0.15
+set ms_fingers 2          ;# even, so that X takes both outer diffusions
+set ms_contact 1.1        ;# contact length on each MS diffusion
 set mdf_width 0.42        ;# full-swing dummy MDF, L 0.15
 set trim_width 0.42       ;# one trim segment, L 0.15
 set trim_order {3 3 3 3 2 2 1 F 0 1 2 2 3 3 3 3}
@@ -20,8 +22,12 @@ set strap_pitch 0.8
 set finger_pitch 0.48     ;# the generator's pitch for L 0.15 fingers
 
 # memory row and CMEM, measured from the tile centre corner
-# a wider MS lowers the memory row so that its gate via stays clear of the SAMP line
-set memory_y [expr {$pixel_height - 4.3 - max(0.0, ($ms_width - 2.1) / 2.0)}]
+if {$ms_fingers < 2 || $ms_fingers % 2} {
+    error "MS needs an even number of fingers, so that G stays off its outer diffusions"
+}
+set ms_finger_width [expr {$ms_width / $ms_fingers}]
+# a wider MS finger lowers the memory row so that its gate via stays clear of the SAMP line
+set memory_y [expr {$pixel_height - 4.3 - max(0.0, ($ms_finger_width - 2.1) / 2.0)}]
 set row_right [expr {$pixel_width - 1.1}]
 
 # HELPERS
@@ -87,7 +93,8 @@ proc ntap {x y} {
 # One kit transistor from the generator, gate centre at (x, y). The generator centres
 # its cell on the contacts it draws, so a gate contact on one side only shifts the gate.
 proc mos {name model w l x y pad args} {
-    global device
+    global device finger_pitch
+    set fingers [expr {[dict exists $args nf] ? [dict get $args nf] : 1}]
     set topc [expr {$pad eq "top"}]
     set botc [expr {$pad eq "bottom"}]
     box 0 0 0 0
@@ -102,7 +109,7 @@ proc mos {name model w l x y pad args} {
     identify $name
     select clear
     set gap [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
-    set reach [expr {$l / 2.0 + 0.145}]
+    set reach [expr {$fingers == 1 ? $l / 2.0 + 0.145 : $fingers * $finger_pitch / 2.0}]
     dict set device $name left [expr {$x - $reach}]
     dict set device $name right [expr {$x + $reach}]
     dict set device $name x $x
@@ -129,7 +136,6 @@ load pixel -silent
 select top cell
 snap internal
 
-set ms_x_span [expr {0.075 + 0.145 + 0.085 + 0.06}]
 set mdf_fingers [expr {round($mdf_width / $trim_width)}]
 if {abs($mdf_fingers * $trim_width - $mdf_width) > 1e-6} {
     error "MDF width $mdf_width must be a whole number of trim widths to share the dummy row"
@@ -147,20 +153,43 @@ set row_half [expr {$fingers * $finger_pitch / 2.0 + 0.145}]
 set row_x [expr {$row_right - $row_half}]
 set row_left [expr {$row_x - $row_half}]
 
-# memory row: M1, M2, MS and the dummy row, ordered VSS - MD - X - G
-set ms_x [expr {$row_left - 0.27 - $ms_x_span}]
-set m2_x [expr {$ms_x - $ms_x_span - 0.27 - 0.79}]
-set m1_x [expr {$m2_x - 0.79 - 0.27 - 2.29}]
+# memory row: M1, M2, MS and the dummy row, with diffusions VSS - MD - X - G - X - G
+# MS ends on X, so G reaches the dummy row through a drop of its own between the two. The
+# drop's metal1 clears the outer X via of MS and the first dummy gate contact.
+set contact_first [expr {$row_left + 0.145}]
+set dummy_drop_x [expr {$contact_first - 0.19}]
+set ms_half [expr {$ms_fingers * $finger_pitch / 2.0 + 0.145}]
+set ms_x [expr {$dummy_drop_x - 0.445 - $ms_fingers * $finger_pitch / 2.0}]
+set m2_x [expr {$ms_x - $ms_half - 0.27 - 0.79}]
+# M1 and M2 share the MD diffusion
+set m1_x [expr {$m2_x - 0.645 - 2.145}]
 mos M1 sky130_fd_pr__nfet_01v8 1 4 $m1_x $memory_y bottom
 mos M2 sky130_fd_pr__nfet_01v8 1 1 $m2_x $memory_y top
-mos MS sky130_fd_pr__nfet_01v8 $ms_width 0.15 $ms_x $memory_y top
+# min_allc 0 stops the generator from alternating the gate contacts of short fingers, so
+# every MS finger takes its contact on top, toward SAMP and away from G. The pads sit closer
+# than the poly and li spacing, and the bars below join them.
+# Short diffusion contacts keep the X and G strips of MS from facing each other along the
+# whole finger, where most of the X to G wiring capacitance would sit.
+set ms_cover [expr {min(100, round(100.0 * $ms_contact / ($ms_finger_width - 0.12)))}]
+mos MS sky130_fd_pr__nfet_01v8 $ms_finger_width 0.15 $ms_x $memory_y top \
+    nf $ms_fingers min_allc 0 diffcov $ms_cover viadrn $ms_cover viasrc 0
+set ms_pad_left [expr {$ms_x - ($ms_fingers - 1) * $finger_pitch / 2.0 - 0.165}]
+set ms_pad_right [expr {2 * $ms_x - $ms_pad_left}]
+hwire poly [dev MS pad] $ms_pad_left $ms_pad_right 0.33
+hwire locali [dev MS pad] $ms_pad_left $ms_pad_right 0.17
+hwire metal1 [dev MS pad] [expr {$ms_pad_left + 0.02}] [expr {$ms_pad_right - 0.02}] 0.23
 place_cell MDUMMY sky130_fd_pr__nfet_01v8 $row_x $memory_y \
     w $trim_width l 0.15 nf $fingers m 1 guard 0 viasrc 0 viadrn 0
 
 # CMEM below the memory row, in an n-well of its own tied to VSS by its ring
-set gate_line_y [expr {$memory_y - $ms_width/2.0 - 0.4}]
+# the gate line passes under MS and clears the gate contact of M1
+set gate_line_y [expr {$memory_y - max($ms_finger_width, 2.1) / 2.0 - 0.4}]
 set cmem_x [expr {$pixel_width - 0.3 - 7.98}]
 set cmem_y [expr {$gate_line_y - 0.4 - 5.92}]
+# the well of a mirrored neighbour tile must stay an n-well spacing away
+if {$cmem_y - 5.92 < 0.64} {
+    error "MS fingers of $ms_finger_width um push CMEM out of the pixel"
+}
 place_cell CMEM sky130_fd_pr__pfet_01v8 $cmem_x $cmem_y \
     w 10 l 14 nf 1 m 1 guard 1 gtc 0 full_metal 1 topc 1 botc 0
 # the mirrored CMEM wells of a row merge across the tile centre
@@ -227,8 +256,7 @@ foreach name $switch_names {
 }
 
 # dummy row: G on every diffusion through one li bar, gates up to their lines
-set contact_first [expr {$row_x - $fingers * $finger_pitch / 2.0}]
-hwire locali $memory_y [expr {[dev MS right] - 0.085}] [expr {$contact_first + $fingers * $finger_pitch + 0.085}] 0.3
+hwire locali $memory_y [expr {$dummy_drop_x - 0.145}] [expr {$contact_first + $fingers * $finger_pitch + 0.085}] 0.3
 set line_end {}
 for {set i 0} {$i < $fingers} {incr i} {
     set gate [lindex $order $i]
@@ -249,23 +277,37 @@ foreach name $switch_names {
     hwire metal2 [dict get $line_y $name] 0 [expr {[dict get $line_end $name] + 0.16}] $line_width
 }
 
-# G: MS source, M1 gate, CMEM gate
-set ms_bottom [expr {$memory_y - $ms_width / 2.0}]
-vwire metal1 [dev MS right] $gate_line_y $ms_bottom 0.23
-hwire metal1 $gate_line_y $m1_x [expr {[dev MS right] + 0.115}] 0.23
+# G: MS inner diffusions, the dummy row, M1 gate, CMEM gate
+set ms_contact_low [expr {$memory_y - ($ms_finger_width - 0.12) * $ms_cover / 200.0 + 0.085}]
+for {set k 1} {$k < $ms_fingers} {incr k 2} {
+    set x [expr {[dev MS left] + $k * $finger_pitch}]
+    mcon $x $ms_contact_low
+    vwire metal1 $x $gate_line_y $ms_contact_low 0.23
+}
+mcon $dummy_drop_x $memory_y
+vwire metal1 $dummy_drop_x $gate_line_y $memory_y 0.23
+hwire metal1 $gate_line_y $m1_x [expr {$dummy_drop_x + 0.115}] 0.23
 vwire metal1 $m1_x $gate_line_y [dev M1 pad] 0.3
 vwire metal1 [expr {$m1_x + 1.5}] $cmem_gate_pad $gate_line_y 0.3
 
-# MD and X bridges in the memory row
-hwire metal1 $memory_y [dev M1 right] [dev M2 left] 0.3
+# X bridge in the memory row
 set x_bridge [expr {([dev M2 right] + [dev MS left]) / 2.0}]
 rect metal1 [dev M2 right] [expr {$memory_y - 0.3}] [dev MS left] [expr {$memory_y + 0.36}]
 set x_line_y [expr {$memory_y + 0.2}]
 via1 $x_bridge $x_line_y
 
-# X spine down to the J cascode and the SUB switch
-set spine_x 7.2
-hwire metal2 $x_line_y $spine_x $x_bridge 0.28
+# X spine down to the J cascode and the SUB switch, joining the outer MS diffusions
+# The spine passes left of the gate of M1, and a VSS shield from its source lies under the
+# X line, so that X does not run over the memory gate.
+set spine_x 7.07
+if {[dev M1 left] + 0.145 < $spine_x + 0.2} {
+    error "MS of $ms_fingers fingers pushes M1 under the X spine"
+}
+hwire metal2 $x_line_y $spine_x [dev MS right] 0.28
+for {set k 2} {$k <= $ms_fingers} {incr k 2} {
+    via1 [expr {[dev MS left] + $k * $finger_pitch}] $x_line_y
+}
+rect metal1 [dev M1 left] [expr {$memory_y - 0.1}] [expr {[dev M1 right] - 0.255}] [expr {$memory_y + 0.95}]
 vwire metal2 $spine_x $msub_y [expr {$x_line_y + 0.14}] 0.28
 via1 [dev MJC right] $mjc_y
 hwire metal2 $mjc_y [dev MJC right] $spine_x 0.28
