@@ -1,4 +1,4 @@
-CHORAL mismatch: residual at 2 nA after trim, on the short column at the recorded typical code
+CHORAL mismatch: residual at 2 nA after trim, on the short column (one tile) at the recorded typical code
 * Frame 1 memorizes 2 nA and integrates with the beam off; frame 2 integrates a 2 nA beam after
 * a dark memorize, which scales the residual.
 
@@ -23,13 +23,13 @@ vtrim3 trim3 0 {vdd*floor(code/8)}
 
 * SHORT COLUMN
 xcolumn vdda 0 iref pd ph_rst ph_sub ph_samp ph_selj ph_sel ph_sh trim0 trim1 trim2 trim3 out
-+ x0 x1 x2 x3 column_short
++ x0 x1 xn0 xn1 vrst column_short
 cload out 0 1p
 
 * SELECTED ROW'S PHOTODIODE
-cphoto3 x3 vdda 50f
-iambient3 vphoto x3 pwl(0 {ambient} {t_frame} {ambient} {t_frame+t_edge} 0)
-ibeam3 vphoto x3 pwl(0 0 {t_frame+t_int} 0 {t_frame+t_int+t_edge} {beam} {t_frame+t_hold} {beam}
+cphoto1 x1 vdda 50f
+iambient1 vphoto x1 pwl(0 {ambient} {t_frame} {ambient} {t_frame+t_edge} 0)
+ibeam1 vphoto x1 pwl(0 0 {t_frame+t_int} 0 {t_frame+t_int+t_edge} {beam} {t_frame+t_hold} {beam}
 + {t_frame+t_hold+t_edge} 0)
 
 .tran 0.1u {2*t_frame}
@@ -37,8 +37,8 @@ ibeam3 vphoto x3 pwl(0 0 {t_frame+t_int} 0 {t_frame+t_int+t_edge} {beam} {t_fram
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(xcolumn.xpixel3.int)
+save v(out) v(xcolumn.xtile0.xpixel_10_int)
 run
-wrdata mismatch.dat v(out) v(xcolumn.xpixel3.int)
+wrdata mismatch.dat v(out) v(xcolumn.xtile0.xpixel_10_int)
 .endc
 .end

@@ -21,7 +21,7 @@ from .waveform import WaveformError, read  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 ANODE = "v(x63)"
-INT = "v(xcolumn.xpixel63.int)"
+INT = "v(xcolumn.xtile31.xpixel_10_int)"
 
 
 def main(argv=None):

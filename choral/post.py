@@ -172,7 +172,7 @@ def integration_slope(time, signal, index, frame=Frame()):
 
 
 def column(folder):
-    table = read(folder / "column.dat", ["time", "v(out)", "i(vdda)", "v(x63)", "v(xcolumn.xpixel63.int)"])
+    table = read(folder / "column.dat", ["time", "v(out)", "i(vdda)", "v(x63)", "v(xcolumn.xtile31.xpixel_10_int)"])
     time, out = table["time"], table["v(out)"]
     frame = Frame()
     ambient, dark, half = held_steps(time, out, 3, frame)
@@ -183,7 +183,7 @@ def column(folder):
         "step_ambient_mv": ambient * 1e3,
         "step_dark_mv": dark * 1e3,
         "step_half_mv": half * 1e3,
-        "int_top_v": measure.value_at(time, table["v(xcolumn.xpixel63.int)"], frame.length + frame.hold_start),
+        "int_top_v": measure.value_at(time, table["v(xcolumn.xtile31.xpixel_10_int)"], frame.length + frame.hold_start),
     }
 
 

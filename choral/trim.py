@@ -42,7 +42,7 @@ EFFICIENCY_AMBIENTS = (1e-9, 2e-9, 3e-9, 5e-9)
 LONG_AMBIENT = 1e-9
 LONG_INTEGRATE = 255
 IDLE_AMBIENT = 2e-9
-ACTIVE_ROW = 3
+ACTIVE_ROW = 1
 SPICEINIT = "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=12",
                        "set ngbehavior=hsa"]) + "\n"
 
@@ -161,10 +161,10 @@ def deck_text(code, frames, header, netlist):
         sources_text([lit.frame for lit in frames]).rstrip("\n"),
     ]
     lines += [f"vtrim{bit} trim{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(bits)]
-    anodes = " ".join(f"x{row}" for row in range(ACTIVE_ROW + 1))
+    anodes = " ".join([f"x{row}" for row in range(ACTIVE_ROW + 1)] + [f"xn{row}" for row in range(ACTIVE_ROW + 1)])
     lines += [
         "xcolumn vdda 0 iref pd ph_rst ph_sub ph_samp ph_selj ph_sel ph_sh trim0 trim1 trim2 trim3 out",
-        f"+ {anodes} column_short",
+        f"+ {anodes} vrst column_short",
         "cload out 0 1p",
         f"cphoto{ACTIVE_ROW} x{ACTIVE_ROW} vdda 50f",
         f"iphoto{ACTIVE_ROW} vphoto x{ACTIVE_ROW} pwl({photocurrent_pwl(frames)})",

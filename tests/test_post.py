@@ -29,7 +29,7 @@ def frame_ramps(frames, slopes, frame=Frame(), points_per_us=20):
 def test_column_signal_error_and_supply(tmp_path):
     time, out = frame_ramps(3, [0.97 * 8750, 8750, 4375])
     current = np.full_like(time, -20e-6)
-    write_table(tmp_path / "column.dat", ["time", "v(out)", "v(x63)", "v(xcolumn.xpixel63.int)", "i(vdda)"],
+    write_table(tmp_path / "column.dat", ["time", "v(out)", "v(x63)", "v(xcolumn.xtile31.xpixel_10_int)", "i(vdda)"],
                 [time, out, out, out, current])
     figures = post.column(tmp_path)
     assert figures["signal_error_pct"] == pytest.approx(3.0, abs=0.05)
@@ -41,7 +41,7 @@ def test_column_catches_a_clipped_pair(tmp_path):
     # ambient and dark frames clip alike at 0.25 V; the half beam shows it
     time, out = frame_ramps(3, [8750, 8750, 4375])
     out = np.minimum(out, 0.35 + 0.25)
-    write_table(tmp_path / "column.dat", ["time", "v(out)", "v(x63)", "v(xcolumn.xpixel63.int)", "i(vdda)"],
+    write_table(tmp_path / "column.dat", ["time", "v(out)", "v(x63)", "v(xcolumn.xtile31.xpixel_10_int)", "i(vdda)"],
                 [time, out, out, out, -np.ones_like(time)])
     assert post.column(tmp_path)["signal_error_pct"] > 20
 
@@ -109,9 +109,12 @@ def test_deck_instants_match_the_measurement(bench, constants):
 def test_generated_files_are_current():
     from choral import netlists, phases
     assert (ROOT / "benches" / "phases.inc").read_text() == phases.include_text()
-    assert (ROOT / "spice" / "column.spice").read_text() == netlists.column_text("column", netlists.ROWS)
-    assert (ROOT / "spice" / "column_short.spice").read_text() == netlists.column_text("column_short",
-                                                                                       netlists.SHORT_ROWS)
+    assert (ROOT / "spice" / "column.spice").read_text() == netlists.column_text("column", netlists.TILES)
+    assert (ROOT / "spice" / "column_short.spice").read_text() == netlists.column_text(
+        "column_short", netlists.SHORT_TILES, netlists.TILE_LINE_FF)
+    assert (ROOT / "benches" / "column_instance.inc").read_text() == netlists.instance_text(netlists.TILES)
+    assert (ROOT / "benches" / "idle_short.inc").read_text() == netlists.photodiodes_text(netlists.SHORT_TILES,
+                                                                                          standin=True)
 
 
 def test_a_fallen_back_operating_point_voids_the_run(tmp_path, capsys):
