@@ -7,7 +7,7 @@ vdda vdda 0 {vdd}
 vpd pd 0 0
 
 * BUFFER, ITS BIAS AND LOAD
-xbias vdda 0 iref pd ib vbc vcn vrst vtrim vbn ibuf column_bias
+xbias vdda 0 iref pd ib vbc vcn vrst vtrim vbn ibuf vrst column_bias
 * the column's idle rows load VRST
 cidle_rows vrst 0 14.8p
 xbuffer vdda 0 inp inn out pd ibuf buffer

@@ -14,7 +14,7 @@ vphoto vphoto 0 {vdd}
 vpd pd 0 0
 
 * COLUMN BLOCKS AND ONE PIXEL
-xbias vdda 0 iref pd ib vbc vcn vrst vtrim vbn ibuf column_bias
+xbias vdda 0 iref pd ib vbc vcn vrst vtrim vbn ibuf vrst column_bias
 xdriver vdda 0 vtrim ph_rst ph_sub ph_samp ph_selj ph_sel ph_sh 0 0 0 0
 + rst sub_n samp dumf dum0 dum1 dum2 dum3 selj_n sel sh phase_driver
 xpixel vdda 0 x ib vbc vcn vrst rst sub_n samp dumf dum0 dum1 dum2 dum3 selj_n sel col pixel
@@ -38,7 +38,7 @@ bsweep sweep_source 0 v = time < t_stair_start ? 0.4 :
 + v_stair_start + v_stair*floor((time - t_stair_start)/t_stair)
 rsweep sweep_source sweep_in 1k
 xsweepbias vdda 0 sweep_iref pd sweep_ib sweep_vbc sweep_vcn sweep_vrst sweep_vtrim sweep_vbn
-+ sweep_ibuf column_bias
++ sweep_ibuf sweep_vrst column_bias
 csweep_vrst sweep_vrst 0 14.8p
 vsweep_reference sweep_iref_source 0 {vdd}
 xsweep_reference sweep_iref reference_gate sweep_iref_source sweep_iref_source sky130_fd_pr__pfet_01v8

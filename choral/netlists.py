@@ -28,7 +28,7 @@ def column_text(name, rows):
         f".subckt {name} VDDA VSSA IREF PD " + " ".join(PHASES + TRIM) + " OUT " + " ".join(anodes),
         "",
         "* COLUMN BLOCKS",
-        "xbias VDDA VSSA IREF PD IB VBC VCN VRST VTRIM VBN IBUF column_bias",
+        "xbias VDDA VSSA IREF PD IB VBC VCN VRST VTRIM VBN IBUF VRST column_bias",
         "xdriver VDDA VSSA VTRIM " + " ".join(PHASES + TRIM)
         + " RST SUB_N SAMP DUMF DUM0 DUM1 DUM2 DUM3 SELJ_N SEL SH phase_driver",
         "xload VDDA VSSA COL VBN PD column_load",

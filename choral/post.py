@@ -19,23 +19,30 @@ from .waveform import WaveformError, read
 US = 1e-6
 
 # Instants of the memorize and wake decks (their .param lines hold the same values)
-MEMORIZE = {"t_mem": 2e-6, "t_step": 152e-6, "t_samp": 252e-6, "t_conn": 253e-6, "t_end": 510e-6}
-WAKE = {"t_shoff": 20e-6, "t_seloff": 22e-6, "t_down": 25e-6, "t_wake": 1025e-6, "t_end": 1040e-6}
+MEMORIZE = {"t_wake": 1e-6, "t_pre": 3e-6, "t_mem": 5e-6, "t_step": 155e-6, "t_samp": 255e-6,
+            "t_conn": 256e-6, "t_end": 513e-6}
+WAKE = {"t_shoff": 20e-6, "t_seloff": 22e-6, "t_down": 25e-6, "t_wake": 1025e-6, "t_pre": 1027e-6,
+        "t_end": 1065e-6}
 POWERDOWN = {"t_down": 10e-6, "t_end": 60e-6}
 STAIRCASE = {"t_stair_start": 5e-6, "t_stair": 1.1e-6}
 STAIR_GUARD = 0.05e-6
 
 AMBIENT_MEMORIZE = 0.5e-9
 SETTLE_SHARE = 0.005
+J_WINDOW = (11e-6, 1e-6)  # J averaged over this span before the ambient step
 FIRST_READ_DELAY = 2e-6
 HELD_READ_DELAY = 4e-6
 SLOPE_GUARD = (3e-6, 1e-6)
 DROOP_CYCLES = 255
 WAKE_BAND = 0.01
+WAKE_OUT_SPAN = 15e-6      # the output's own final value is read this long after wake
+LINE_BAND = 1e-3
+BIAS_LINES = {"vbp": "v(xbias.vbp)", "ib": "v(ib)", "vbc": "v(vbc)", "vcn": "v(vcn)",
+              "vtrim": "v(vtrim)", "vrst": "v(vrst)"}
 
 
 def memorize(folder):
-    table = read(folder / "memorize.dat", ["time", "v(xpixel.g)"])
+    table = read(folder / "memorize.dat", ["time", "v(xpixel.g)", "i(vj)"])
     time, gate = table["time"], table["v(xpixel.g)"]
     first = measure.value_at(time, gate, MEMORIZE["t_step"] - 1 * US)
     second = measure.value_at(time, gate, MEMORIZE["t_samp"] - 1 * US)
@@ -47,8 +54,11 @@ def memorize(folder):
     held = measure.value_at(time, gate, MEMORIZE["t_conn"] + 1 * US)
     droop = measure.value_at(time, gate, MEMORIZE["t_conn"] + (1 + DROOP_CYCLES) * US) - held
     per_volt = SETTLE_SHARE * AMBIENT_MEMORIZE / band
+    j_line = measure.mean_over(time, table["i(vj)"], MEMORIZE["t_step"] - J_WINDOW[0],
+                               MEMORIZE["t_step"] - J_WINDOW[1])
     return {
         "settle_us": settle / US,
+        "j_na": j_line * 1e9,
         "band_uv": band * 1e6,
         "gate_droop_uv": droop * 1e6,
         "gate_droop_pa": droop * per_volt * 1e12,
@@ -56,20 +66,25 @@ def memorize(folder):
 
 
 def wake(folder):
-    table = read(folder / "wake.dat", ["time", "v(out)", "v(hold)"])
+    table = read(folder / "wake.dat", ["time", "v(out)", "v(hold)"] + list(BIAS_LINES.values()))
     time, out, hold = table["time"], table["v(out)"], table["v(hold)"]
     before = measure.value_at(time, out, WAKE["t_down"] - 1 * US)
-    after = measure.value_at(time, out, WAKE["t_end"])
+    after = measure.value_at(time, out, WAKE["t_wake"] + WAKE_OUT_SPAN)
     settle = measure.settle_time(time, out, before, WAKE_BAND * abs(before), WAKE["t_wake"])
     # HOLD dips while the buffer's tail collapses and comes back at wake, so the droop is
     # taken from the settled output, not from HOLD inside the power-down
     hold_dip = measure.value_at(time, hold, WAKE["t_wake"]) - measure.value_at(time, hold, WAKE["t_down"] - 1 * US)
-    return {
+    figures = {
         "settle_us": settle / US,
         "held_v": before,
         "droop_pct": 100.0 * (after - before) / before,
         "hold_dip_mv": hold_dip * 1e3,
     }
+    for name, column in BIAS_LINES.items():
+        line = table[column]
+        final = measure.value_at(time, line, WAKE["t_end"])
+        figures[f"{name}_recover_us"] = measure.settle_time(time, line, final, LINE_BAND, WAKE["t_wake"]) / US
+    return figures
 
 
 def swing(folder):

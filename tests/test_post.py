@@ -59,26 +59,61 @@ def test_memorize_settling_band(tmp_path):
     gate = final + start_step * np.exp(-since / tau)
     after = time > timing["t_step"]
     gate[after] -= band * (1 - np.exp(-(time[after] - timing["t_step"]) / tau))
-    write_table(tmp_path / "memorize.dat", ["time", "v(xpixel.g)", "v(x)"], [time, gate, gate])
+    # J falls from 6 nA to 5 nA ahead of the window it is averaged over
+    j_line = np.where(time < timing["t_step"] - 20e-6, 6e-9, 5e-9)
+    write_table(tmp_path / "memorize.dat", ["time", "v(xpixel.g)", "v(x)", "i(vj)"], [time, gate, gate, j_line])
     figures = post.memorize(tmp_path)
     assert figures["settle_us"] == pytest.approx(tau * np.log(start_step / band) * 1e6, rel=2e-3)
     assert figures["band_uv"] == pytest.approx(16.0, rel=1e-3)
+    assert figures["j_na"] == pytest.approx(5.0, rel=1e-6)
 
 
-def test_wake_settling_and_droop(tmp_path):
+def test_memorize_fails_without_the_j_line(tmp_path):
+    time = np.linspace(0, post.MEMORIZE["t_end"], 1001)
+    write_table(tmp_path / "memorize.dat", ["time", "v(xpixel.g)", "v(x)"], [time, time, time])
+    assert post.main(["memorize", "--folder", str(tmp_path)]) == 1
+
+
+def wake_table(tmp_path, lines):
     timing = post.WAKE
     time = np.linspace(0, timing["t_end"], 400001)
     hold = np.where(time < timing["t_down"], 0.35, 0.35 - 1e-3 * (time - timing["t_down"]) / 1e-3)
     out = np.where(time < timing["t_down"], 0.35, 0.0)
     waking = time >= timing["t_wake"]
     out[waking] = hold[waking] * (1 - np.exp(-(time[waking] - timing["t_wake"]) / 0.2e-6))
-    write_table(tmp_path / "wake.dat", ["time", "v(out)", "v(hold)", "v(col)", "i(vdda)"],
-                [time, out, hold, out, out])
+    columns = {"v(out)": out, "v(hold)": hold, "v(col)": out, "i(vdda)": out}
+    for name, column in post.BIAS_LINES.items():
+        columns[column] = lines(name, time)
+    write_table(tmp_path / "wake.dat", ["time"] + list(columns), [time] + list(columns.values()))
+
+
+def test_wake_settling_and_droop(tmp_path):
+    wake_table(tmp_path, lambda name, time: np.full_like(time, 0.9))
     figures = post.wake(tmp_path)
     # settles to 0.349 V; the 1% band of 0.35 V is then 2.5 mV on the near side
     assert figures["settle_us"] == pytest.approx(0.2 * np.log(0.349 / 2.5e-3), rel=5e-3)
     assert figures["droop_pct"] == pytest.approx(-100 * (1e-3 + 15e-6 * 1e-3 / 1e-3) / 0.35, rel=2e-2)
     assert figures["hold_dip_mv"] == pytest.approx(-1.0, rel=1e-3)
+
+
+def test_wake_recovery_of_each_bias_line(tmp_path):
+    # each line falls from VDD towards 0.9 V with its own time constant after wake
+    taus = {name: (index + 1) * 0.5e-6 for index, name in enumerate(post.BIAS_LINES)}
+
+    def line(name, time):
+        since = np.clip(time - post.WAKE["t_wake"], 0, None)
+        return 0.9 + 0.9 * np.exp(-since / taus[name])
+
+    wake_table(tmp_path, line)
+    figures = post.wake(tmp_path)
+    for name, tau in taus.items():
+        assert figures[f"{name}_recover_us"] == pytest.approx(tau * np.log(0.9 / 1e-3) * 1e6, rel=2e-3), name
+
+
+def test_wake_fails_without_a_bias_line(tmp_path):
+    time = np.linspace(0, post.WAKE["t_end"], 1001)
+    write_table(tmp_path / "wake.dat", ["time", "v(out)", "v(hold)"], [time, time, time])
+    assert post.main(["wake", "--folder", str(tmp_path)]) == 1
 
 
 def test_powerdown_currents_keep_their_signs(tmp_path):

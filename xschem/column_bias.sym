@@ -44,5 +44,8 @@ T {VBN} -55 76 0 0 0.15 0.15 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=IBUF dir=inout}
 L 4 -80 100 -60 100 {}
 T {IBUF} -55 96 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=VRST_SENSE dir=in}
+L 4 -80 120 -60 120 {}
+T {VRST_SENSE} -55 116 0 0 0.15 0.15 {}
 T {@symname} 0 -145 0 0 0.2 0.2 {}
 T {@name} 0 135 0 0 0.2 0.2 {}
