@@ -9,7 +9,7 @@ CONFIG := signoff/choral.toml
 CELLS := pixel pixel_tile phase_driver column_bias column_load sample_hold buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist layout layout-plot test signoff frame trim tolerance crossings clean
+.PHONY: all setup netlist layout extract layout-plot test signoff frame trim tolerance crossings clean
 
 all: netlist
 
@@ -28,6 +28,9 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym | build/netlist
 	  -o build/netlist $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/netlist/$*.log; rm -f $@; exit 1; }
 
+# the tile's netlist carries the pixel's subcircuit
+build/netlist/pixel_tile.spice: xschem/pixel.sch xschem/pixel.sym
+
 build/netlist:
 	mkdir -p $@
 
@@ -41,6 +44,9 @@ build/layout/pixel_tile.gds: layout/pixel_tile.tcl
 	rm -f build/layout/*.mag build/layout/*.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pixel_tile.tcl </dev/null >build/layout/magic.log 2>&1
 	@if grep -q 'Error parsing' build/layout/magic.log || [ ! -f $@ ]; then cat build/layout/magic.log; rm -f $@; exit 1; fi
+
+extract: layout netlist
+	signoff extract signoff/tile.toml pixel_tile
 
 layout-plot: layout
 	$(PYTHON) -m choral.layout_plot build/layout/pixel_tile_flat.mag --out doc/plots/pixel_tile.png
@@ -60,7 +66,7 @@ frame: setup netlist
 	$(PYTHON) -m choral.column_frame --config $(CONFIG)
 
 # RECORDS OUTSIDE CI
-trim: setup netlist
+trim: setup netlist extract
 	$(PYTHON) -m choral.trim record --corners tt ss ff --out spice/trim_codes.spice
 
 tolerance: setup netlist

@@ -1,13 +1,13 @@
 CHORAL tile: memorization of 0.5 nA in each pixel of the tile, from power-down
 * PD is high at the operating point and falls at t_wake. Wake holds every phase input idle for
-* two cycles, precharge raises SAMP and SELJ for two, and memorize starts at t_mem. The gate's
+* six cycles, precharge raises SAMP and SELJ for two, and memorize starts at t_mem. The gate's
 * move for a 0.5% step of the ambient at t_step is the settling band. Rows share their column's
 * J line, so row 0 memorizes in the first run and row 1 in the second.
 
 .include $ROOT/build/netlist/column_bias.spice
 .include $ROOT/build/netlist/phase_driver.spice
 .include $ROOT/build/netlist/column_load.spice
-.param t_wake=1u t_pre=3u t_mem=5u t_step=155u t_end=255u t_edge=5n
+.param t_wake=1u t_pre=7u t_mem=9u t_step=159u t_end=259u t_edge=5n
 .param ambient=0.5n row=0
 .param active0={1-row} active1={row}
 
@@ -30,8 +30,8 @@ xreference_out1 iref1 reference_gate vdda vdda sky130_fd_pr__pfet_01v8
 
 * COLUMN BLOCKS
 * column 0 drives the lines that the tile shares, column 1 only its own J line
-xbias0 vdda 0 iref0 pd ib0 vbc vcn vrst vtrim vbn0 ibuf0 column_bias
-xbias1 vdda 0 iref1 pd ib1 vbc1 vcn1 vrst1 vtrim1 vbn1 ibuf1 column_bias
+xbias0 vdda 0 iref0 pd ib0 vbc vcn vrst vtrim vbn0 ibuf0 vrst column_bias
+xbias1 vdda 0 iref1 pd ib1 vbc1 vcn1 vrst1 vtrim1 vbn1 ibuf1 vrst1 column_bias
 xload0 vdda 0 col0 vbn0 pd column_load
 xload1 vdda 0 col1 vbn1 pd column_load
 cbuffer0 col0 0 20f
@@ -62,7 +62,7 @@ xtile vdda 0 vrst vbc vcn col0 ib0 col1 ib1
 * PHASE DRIVERS, one a pixel
 * the selected row runs precharge and memorize, the other stays idle (reset and SUB on)
 .subckt tile_phases vdda vtrim vbn pd rst sub_n samp dumf dum0 dum1 dum2 dum3 selj_n sel
-+ active=1 t_pre=3u t_mem=5u t_edge=5n
++ active=1 t_pre=7u t_mem=9u t_edge=5n
 vph_rst ph_rst_source 0 {vdd}
 vph_sub ph_sub_source 0 pwl(0 {vdd} {t_mem} {vdd} {t_mem+t_edge} {vdd*(1-active)})
 vph_samp ph_samp_source 0 pwl(0 0 {t_pre} 0 {t_pre+t_edge} {vdd*active})

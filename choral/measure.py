@@ -3,6 +3,9 @@
 import numpy as np
 
 
+SWEEP_SLACK = 1e-6    # a sweep read back from a table may miss its reference level by rounding
+
+
 class MeasureError(ValueError):
     """A figure that cannot be taken from the waveform it was given."""
 
@@ -81,7 +84,7 @@ def tracked_ceiling(inputs, outputs, reference, tolerance=1e-3):
     outputs = np.asarray(outputs)
     if np.any(np.diff(inputs) <= 0):
         raise MeasureError("the input sweep does not rise")
-    if not inputs[0] <= reference <= inputs[-1]:
+    if not inputs[0] - SWEEP_SLACK <= reference <= inputs[-1] + SWEEP_SLACK:
         raise MeasureError(f"reference input {reference:g} V lies outside the sweep")
     error = outputs - inputs
     offset = float(np.interp(reference, inputs, error))
@@ -108,7 +111,7 @@ def tracked_floor(inputs, outputs, reference, tolerance=1e-3):
     outputs = np.asarray(outputs)
     if np.any(np.diff(inputs) >= 0):
         raise MeasureError("the input sweep does not fall")
-    if not inputs[-1] <= reference <= inputs[0]:
+    if not inputs[-1] - SWEEP_SLACK <= reference <= inputs[0] + SWEEP_SLACK:
         raise MeasureError(f"reference input {reference:g} V lies outside the sweep")
     error = outputs - inputs
     offset = float(np.interp(reference, inputs[::-1], error[::-1]))

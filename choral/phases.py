@@ -14,7 +14,7 @@ EDGE = 5e-9           # phase input edge
 SOURCE_OHMS = 1e3     # phase input source impedance
 
 IDLE = 1              # cycles of power-down that open every frame
-WAKE = 2
+WAKE = 6              # VRST must be up before precharge: 5 us from power-down at ss with the full column
 PRECHARGE = 2
 SAMPLE = 1
 CONNECT = 1

@@ -27,8 +27,9 @@ def section(table_text, verdict, when):
     return "\n".join([
         BEGIN,
         f"Copied by `python3 -m choral.results` from the table of `signoff run signoff/choral.toml` of",
-        f"{when:%Y-%m-%d}, on schematic netlists (no block is drawn yet), verdict {verdict}. Rows not",
-        "built yet are listed in `signoff/pending`.",
+        f"{when:%Y-%m-%d}, verdict {verdict}. Every pixel is the extracted 2x2 tile; the column blocks",
+        "are simulated from their schematics, which the sign-off still calls \"on the schematic\". Rows",
+        "not built yet are listed in `signoff/pending`.",
         "",
         table_text.strip(),
         END,

@@ -82,3 +82,99 @@ and the bench, test or make target that covers it. Their figures were estimates,
      - ``column`` bench; the project's row ``swing_linearity`` at ss (slope of INT over the top
        half of a full-scale ramp against the bottom half); ``tests/test_post.py`` (a clipped pair
        of frames must read over 20%). The frame bench, not built yet, must do the same
+
+Review of the first column
+--------------------------
+
+The first transistor-level column was reviewed once it passed at typical. The cases below came
+from scratch decks run at one corner and from the project's own records. DR19 belongs to the
+sequencer and is taken up with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 28 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR9
+     - A tester trims once, at 1.8 V and 27 C. With that code the residual at 2 nA moved by about
+       +280 pA/V and +0.8 pA/K (4.8% at tt, 1.62 V, 0 C), because the switch's channel charge
+       scales with VDD - VG - Vt and the trim segments move a charge that does not.
+     - blocker
+     - SAMP and DUMF rise to VSAMP instead of VDD. VSAMP sits one switch Vgs above a replica of
+       the memory gate (36 units of M1 at its current density under a 4.2/0.15 switch replica),
+       so the channel charge no longer follows the supply. MS is 5.8/0.15 in two fingers for a
+       typical code near 7. In scratch decks at a fixed code the supply coefficient fell from
+       +281 to -4.4 pA/V and the temperature coefficient from +1.01 to +0.21 pA/K at tt.
+     - ``trim`` bench (code searched at 1.8 V, 27 C on the corner's process, judged at the
+       corner's supply and temperature, code at the corner printed for the record);
+       ``make crossings``
+   * - DR10
+     - Memorization from power-down took 125 us at ss, because the nA bias lines floated in
+       power-down and a few nA recharged them after wake.
+     - blocker
+     - Every bias line sits at a rail through power-down and is pulled hard towards its level at
+       wake: VBP from a 20-unit diode at 1 uA, VBC and VCN from 20-unit replicas at about
+       100 nA, VTRIM at 400 nA, IB held at VDD. The wake phase stays at two cycles.
+     - ``memorize`` bench from the power-down operating point at every corner; ``trim``,
+       ``mismatch``, ``column`` and ``tile`` benches start from power-down too; ``wake`` bench
+       prints each line's recovery; ``make crossings``
+   * - DR11
+     - J came from a 1:171 ratio of nfets of unequal width and spread from 3.0 to 7.0 nA over the
+       crossings, so memorization took 104.7 us at fs, 1.62 V, 70 C.
+     - major
+     - J is the current of 14 series 2/2 pfet units against a diode of 20 parallel units of the
+       same size. No ratio of unequal widths remains.
+     - ``memorize`` bench prints J (``j_na``); ``make crossings``
+   * - DR12
+     - At ff, 1.98 V, 70 C, 2.7 pA left the memory gate, 2.3 pA of it through 32 separate dummy
+       diffusions, and a 255-cycle integration at 1 nA read 3.5%.
+     - major
+     - MDF and the 15 trim segments share one row of 17 diffusions in the layout, and MS keeps G
+       on the middle diffusion of its two fingers. The schematic carries the same areas. The
+       leakage off G at ff fell to about 1.2 pA (scratch deck).
+     - ``trim`` bench: a 255-cycle frame at 1 nA counts in ``efficiency_min_pct``
+   * - DR13
+     - The VRST amplifier was compensated by its load: 63 degrees with 63 idle rows, 13 degrees
+       with four, and it oscillated unloaded.
+     - major
+     - The amplifier has its own dominant pole (a 40/8 MOS capacitor on VRST) and senses VRST
+       through a port of its own (``VRST_SENSE``), so the loop can be opened at one point.
+     - ``vrst`` bench: loop opened at the sense input with the full column (idle pixels stood in
+       by their RST and SUB devices, MIM, junctions and photodiode), one tile and no load, dark
+       and at 5 nA a pixel
+   * - DR14
+     - The trim search decides each bit on one noiseless frame, while the sampled kT/C noise on
+       the memory gate is 12 to 18 pA rms against a 28 to 31 pA step (estimate from .noise).
+     - major
+     - Not mended here: it needs the error and noise model, which states how many frames a
+       decision must average.
+     - ``model`` bench, not built (``signoff/pending``)
+   * - DR15
+     - The trim figures' scaling was untested: deleting the ambient scaling passed every test.
+     - major
+     - Tests with known slopes at 1, 2, 3 and 5 nA, the worst in every order, the long frame, and
+       missing, garbled and short runs. A power-down test averages an active-then-off current.
+     - ``tests/test_trim.py``, ``tests/test_post.py``
+   * - DR16
+     - A missing simulator log skipped the operating-point check, the buffer bench had no check,
+       and the tolerance record allowed a tenth of the limit.
+     - moderate
+     - A missing log fails. The buffer bench takes its worst margin in a post script that checks
+       the log. The tolerance record allows a tenth of the margin to the limit.
+     - ``tests/test_post.py``; ``make tolerance``
+   * - DR17
+     - The swing margin was taken at the top of COL only.
+     - minor
+     - The swing bench also descends a staircase to find the lowest input the follower tracks,
+       and prints the worse of the two margins. The buffer bench opens its loop at 0.25, 0.5 and
+       0.75 V.
+     - ``swing`` bench at ss; ``buffer`` bench
+   * - DR18
+     - The plots came from a hand-written PNG writer.
+     - minor
+     - matplotlib draws every plot.
+     - ``make frame``, ``make layout-plot``

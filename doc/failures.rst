@@ -27,6 +27,23 @@ Pixel and phase driver
 - **Ideal COL sink in a scratch bench.** An ideal 1 uA sink drove COL to -0.5 V with SEL off.
   Replaced by an nfet mirror sink (benches never use an ideal sink on a node that can float).
 
+- **Switch charge followed the supply.** With SAMP and DUMF driven to VDD, the trim code found
+  at 1.8 V, 27 C left -65 pA at tt, 1.62 V and -96 pA at 1.62 V, 0 C, about +280 pA/V and
+  +0.8 pA/K. SAMP and DUMF now rise to VSAMP, one switch Vgs above a replica of the memory gate.
+- **VSAMP drifted less with temperature than VTRIM.** A 0.42 um switch replica at 250 nA removed
+  the supply term, but the code needed rose by 1.2 over 0 to 70 C (VSAMP fell at -1.9 mV/K
+  against -2.4 mV/K for VTRIM). A 4.2/0.15 replica at 60 nA per um brought the drift to about
+  +0.21 pA/K. A denser replica at 1 uA made the drift worse and left its pfet source out of
+  saturation at fs, 1.62 V, 0 C.
+- **Wide switch leaked.** Widening MS to 5.8 um for a code near 7 made its G-side junction 40% of
+  the leakage off G at ff, 70 C. MS is drawn in two fingers with G on the middle diffusion.
+- **DUMF high outside the frame.** DUMF was the complement of SAMP, so it was high in power-down,
+  wake and read, and DUMF and DUM[k] were pulled to VSAMP and VTRIM while those floated. The
+  operating point in power-down then failed at ss with trim bits set. DUMF and DUM[k] are now
+  enabled by SELJ, as the frame table asks.
+- **Scratch 255-cycle residual read 142 pA.** The 2 nA reference beam clipped over 255 cycles.
+  The reference is taken from a 40-cycle frame.
+
 Column bias and column load
 ---------------------------
 
@@ -45,6 +62,47 @@ Column bias and column load
   segment's threshold above the memory gate.
 - **Ideal current source in power-down.** An ideal 7 nA source on the memory replica rose to
   146 V in power-down and stopped the transient. Benches use pfet mirrors for such currents.
+
+- **Bias lines floated in power-down.** VTRIM on its decap, IB, VBC and the cascode replica
+  floated in power-down, so the operating point in power-down failed at ss and sf, 1.62 V, 0 C,
+  and memorization from power-down took 104 to 125 us. Every line is now held at a rail in
+  power-down and pulled hard towards its level at wake.
+- **Series stack carried more than its length ratio.** A stack of 10 series units gave 6.65 nA
+  against an ideal 4.93 nA at every unit size tried. The count was set from simulation: 14 units.
+- **Power-down current rose to 2.37 uA at ff** with VTRIM held at VDD, through the phase
+  driver's lvt pull-ups. VTRIM is held at VSS and its current raised to 400 nA.
+- **IB undershoot in the wake bench.** With the J switch closed at the wake edge, VBC was still
+  rising and pulled IB 45 mV low. The bench closes the switch at precharge, as the frame does.
+- **Wake bench operating point at sf, 1.62 V, 0 C.** With the J switch open, IB had no load and
+  the J stack sat in triode at no current. The bench starts in the hold state with the switch
+  closed, as the frame leaves it.
+- **The first VRST bench took 12 minutes** with 133 full pixels. Idle pixels are stood in by the
+  devices an idle pixel puts on VRST (its RST and SUB switches, MIM, junctions and photodiode),
+  which agree with full pixels within 0.7 degrees at tt.
+- **VRST loop could not be opened.** The amplifier sensed VRST inside the block. It now senses a
+  port of its own, VRST_SENSE, which every user ties to VRST.
+
+Layout
+------
+
+- **Dummy row of abutting cells.** Building the shared dummy row from three generator cells
+  failed, because Magic refuses contacts that partly overlap between subcells. It is one fingered
+  device, and a wider MDF becomes more fingers of it.
+- **Dummy row vias.** The generator's metal1 on the row's diffusion contacts collided with the gate
+  stubs. The row is drawn without those vias.
+- **MIM spacing.** CINT sat within 1.34 um of unrelated metal3 and its plate 0.3 um from the VSS
+  line. CINT and its pad were moved and the plate joined to VSS along its height.
+- **CMEM wells** of mirrored pixels were 0.6 um apart. They merge across the tile centre.
+- **Wider switch.** At 2.5 um and more the SAMP via hit MS's diffusion metal, and at 5.8 um in two
+  fingers the G drop came 0.115 um from an X via pad. The memory row moves with the finger width
+  and the drop clears the pad.
+- **X coupled to G.** The first two-finger layout put 1.14 fF between X and G. M1 and M2 now share
+  their diffusion, the X line passes beside M1's gate over a VSS shield, and the coupling is
+  0.67 fF.
+- **Bench too slow with a light VRST.** The tile bench's second column had only 150 fF on its VRST
+  and rang (the DR13 case, before the generator had its own pole). It carries the idle rows' load.
+- **Row judged on the schematic.** Listing the column blocks as cells without layout in the tile
+  configuration held the row back. The tile bench includes them as bench models.
 
 Measurement
 -----------
@@ -69,11 +127,12 @@ Measurement
   ceiling against 0.99 V at DC, because the lag of the follower grows near the top and offsets
   its static error. The bench now uses a staircase of 10 mV steps, each settled for 1.1 us, which
   agrees with a DC sweep of the follower alone (0.99 V at ss).
-- **Memorize slow at a crossing, not mended yet.** At fs, 1.62 V, 70 C (``make crossings``)
-  memorization settles in 104.7 us against 100 us. J is derived from VBN through a stack of long
-  nfets, so it falls at the slow-nfet corner (with a slope factor near 1.4, the settling band of 32 uV points to a memorized
-  current near 3.2 nA against 5.5 nA at tt), and the memory's time constant grows with it. The fix
-  (raising J where the nfets are slow) is open, and the case stays on the pending list.
+- **Memorize slow at a crossing.** At fs (fast nfet, slow pfet), 1.62 V, 70 C (``make crossings``)
+  memorization settled in 104.7 us against 100 us. J came from a weak-inversion ratio between
+  nfets of unequal width (0.42 against 8 um), so the narrow-width effect moved it with the
+  process, from 3.0 nA there to 7.0 nA at sf, 1.62 V, 0 C, and the memory's time constant with
+  it. J now comes from identical pfet units (see the column bias), and the crossing settles in
+  about 65 us.
 - **Crossing record dropped figures.** The first ``make crossings`` kept a bench's figures only
   where ``signoff sim`` exited 0, so a run that missed its row (memorize at fs, 70 C) showed as a
   run with no figure. ``signoff sim`` also empties a bench's folder at each run, so figures cannot
@@ -82,3 +141,16 @@ Measurement
 - **Tolerance record stopped at the first failure.** ``make tolerance`` raised an error when the
   trim bench could not run with abstol at 1e-16, and recorded nothing. It now writes every run,
   marks the ones that gave no figure, and adds a second tight setting with abstol kept.
+- **Operating point in power-down.** Once every bench started in power-down, the operating point
+  failed at ss with floating bias lines (see the column bias) and with DUM[k] pulled to a floating
+  VTRIM (see the phase driver). Both were mended in the circuits, not in the benches.
+- **Swing bench at ss.** Its staircase followers had a second column bias of their own, whose
+  unloaded outputs stopped the operating point in power-down under ngspice's HSPICE compatibility
+  mode (it converged without it). Two followers also shared that bias's single 1 uA IBUF sink,
+  so each ran at half its bias. Each follower now has its own copy of the IBUF sink on VBN.
+- **Stale tile netlist.** The tile's netlist depended on its own schematic only, so a change of
+  the pixel left it stale and LVS compared the new layout with the old switch. It now depends on
+  the pixel's schematic too.
+- **Probes into the extracted tile.** A probe through two levels of hierarchy
+  (v(xcolumn.xtile0.xpixel_10.int)) is not renamed for the extracted netlist; the benches name the
+  extracted net (xpixel_10_int) directly.

@@ -114,3 +114,10 @@ def test_tracked_floor_bounds_by_the_sweep_and_needs_a_falling_sweep():
         measure.tracked_floor(inputs[::-1], inputs[::-1], reference=0.4)
     with pytest.raises(measure.MeasureError):
         measure.tracked_floor(inputs, inputs, reference=0.6)
+
+
+def test_tracked_floor_takes_a_reference_read_back_a_hair_low():
+    inputs = np.round(np.arange(0.4, -0.005, -0.01), 3)
+    inputs[0] = 0.4 - 1e-9
+    outputs = inputs + 0.002 + np.where(inputs < 0.12, (0.12 - inputs) * 0.5, 0.0)
+    assert measure.tracked_floor(inputs, outputs, reference=0.4) == pytest.approx(0.118, abs=1e-6)
