@@ -69,11 +69,11 @@ frame: setup netlist
 trim: setup netlist extract
 	$(PYTHON) -m choral.trim record --corners tt ss ff --out spice/trim_codes.spice
 
-tolerance: setup netlist
+tolerance: setup netlist layout
 	$(PYTHON) -m choral.tolerance --out doc/tolerance.rst
 
-crossings: setup netlist
-	$(PYTHON) -m choral.crossings --out doc/crossings.rst
+crossings: setup netlist layout
+	$(PYTHON) -m choral.crossings --workers 6 --out doc/crossings.rst
 
 clean:
 	rm -rf build spec

@@ -171,37 +171,10 @@ def stair_ends(time, inputs, outputs, count=None):
             [measure.value_at(time, outputs, end) for end in ends])
 
 
-def held_steps(time, out, frames, frame=Frame()):
-    """Held output step of each frame: the held read less the read at the start of integration."""
-    steps = []
-    for index in range(frames):
-        start = index * frame.length
-        first = measure.value_at(time, out, start + frame.integrate_start + FIRST_READ_DELAY)
-        held = measure.value_at(time, out, start + frame.read_start + HELD_READ_DELAY)
-        steps.append(held - first)
-    return steps
-
-
 def integration_slope(time, signal, index, frame=Frame()):
     start = index * frame.length
     return measure.slope(time, signal, start + frame.integrate_start + SLOPE_GUARD[0],
                          start + frame.hold_start - SLOPE_GUARD[1])
-
-
-def column(folder):
-    table = read(folder / "column.dat", ["time", "v(out)", "i(vdda)", "v(x63)", "v(xcolumn.xtile31.xpixel_10_int)"])
-    time, out = table["time"], table["v(out)"]
-    frame = Frame()
-    ambient, dark, half = held_steps(time, out, 3, frame)
-    supply = -measure.mean_over(time, table["i(vdda)"], 0.0, 3 * frame.length)
-    return {
-        "signal_error_pct": measure.signal_error_pct(ambient, dark, half),
-        "active_ua": supply / US,
-        "step_ambient_mv": ambient * 1e3,
-        "step_dark_mv": dark * 1e3,
-        "step_half_mv": half * 1e3,
-        "int_top_v": measure.value_at(time, table["v(xcolumn.xtile31.xpixel_10_int)"], frame.length + frame.hold_start),
-    }
 
 
 def powerdown(folder):
@@ -248,7 +221,6 @@ BENCHES = {
     "memorize": memorize,
     "wake": wake,
     "swing": swing,
-    "column": column,
     "powerdown": powerdown,
     "mismatch": mismatch,
     "tile": tile,

@@ -5,13 +5,15 @@ CHORAL is one column of a light-section range-finder sensor on SKY130: 64 curren
 one column bus, the column bias, the column load, a sample-and-hold with a two-stage Miller buffer,
 and the phase drivers of the selected row. A pixel memorizes its ambient photocurrent in an nfet
 switched-current memory while the sheet beam is off and sinks it again while the beam is on, so
-only the beam's charge is integrated.
+only the beam's charge is integrated. The pixels are drawn as 2x2 tiles that span this column and
+its neighbour; the column is 32 tiles, and the neighbour's 64 pixels sit idle on their own column
+lines in every bench.
 
-Every figure below comes from the schematic (no block is drawn yet) and names its run. "Bench X"
-means the bench X of ``signoff run signoff/choral.toml`` of 2026-12-21 (the run of ``.ci/run``
-from a fresh clone) at the corner given, and
-"trimmed" means at the code that the trim search found at that corner. Nothing here comes from the
-error model, which is not built yet.
+Every pixel in every figure below is the extracted tile (Magic, capacitance only), and the column
+blocks are simulated from their schematics with their junction areas. "Bench X" means the bench X
+of ``signoff run signoff/choral.toml`` in the run of ``.ci/run`` named in the README, at the corner
+given. "Trimmed" means at the code that the trim search found at 1.8 V, 27 C on that corner's
+process. Nothing here comes from the error model, which is not built yet.
 
 Operating conditions
 --------------------
@@ -62,7 +64,10 @@ Column slice ports
      - trim code of the dummy switch
    * - X0 to X63
      - in
-     - photodiode anodes (summing nodes) of rows 0 to 63
+     - photodiode anodes (summing nodes) of rows 0 to 63 of this column
+   * - XN0 to XN63
+     - in
+     - photodiode anodes of the neighbour column's pixels in the same tiles (idle here)
    * - OUT
      - out
      - buffered held sample, into 1 pF

@@ -12,7 +12,7 @@ set pixel_width 24.0
 set pixel_height 20.0
 
 set stripe_width 0.4
-set stripe_names {COL IB VDD VRST VBC VCN VSS}
+set stripe_names {COL VDD IB VRST VBC VCN VSS}   ;# VDD shields the J line from COL
 set stripe_first 0.5
 set stripe_pitch 0.8
 set line_width 0.28       ;# metal2 switch lines
@@ -222,7 +222,8 @@ place_cell CINT sky130_fd_pr__cap_mim_m3_1 $cint_x $cint_y w 9.2 l 9.2 bconnect 
 # taps
 ptap 6.5 3.0
 ptap 5.3 0.7
-ntap 2.1 7.0
+set well_tap_x [expr {$stripe_first + [lsearch $stripe_names VDD] * $stripe_pitch}]
+ntap $well_tap_x 7.0
 set row_tap_x [expr {$pixel_width - 0.6}]
 ptap $row_tap_x $memory_y
 
@@ -356,8 +357,8 @@ vwire metal2 [dev MJC left] $mjc_y $jc_y 0.28
 via1 [dev MJC left] $mjc_y
 via1 [stripe VBC] [dev MJC pad]
 via2 [stripe VBC] [dev MJC pad]
-via1 2.1 7.0
-via2 2.1 7.0
+via1 $well_tap_x 7.0
+via2 $well_tap_x 7.0
 
 # INT: CINT top plate down to MSUB, MRST and the follower gate
 set int_x [expr {$cint_left + 0.4 + 0.3}]

@@ -26,26 +26,6 @@ def frame_ramps(frames, slopes, frame=Frame(), points_per_us=20):
     return time, out
 
 
-def test_column_signal_error_and_supply(tmp_path):
-    time, out = frame_ramps(3, [0.97 * 8750, 8750, 4375])
-    current = np.full_like(time, -20e-6)
-    write_table(tmp_path / "column.dat", ["time", "v(out)", "v(x63)", "v(xcolumn.xtile31.xpixel_10_int)", "i(vdda)"],
-                [time, out, out, out, current])
-    figures = post.column(tmp_path)
-    assert figures["signal_error_pct"] == pytest.approx(3.0, abs=0.05)
-    assert figures["active_ua"] == pytest.approx(20.0)
-    assert figures["step_dark_mv"] == pytest.approx(8750 * 38e-6 * 1e3, rel=1e-3)
-
-
-def test_column_catches_a_clipped_pair(tmp_path):
-    # ambient and dark frames clip alike at 0.25 V; the half beam shows it
-    time, out = frame_ramps(3, [8750, 8750, 4375])
-    out = np.minimum(out, 0.35 + 0.25)
-    write_table(tmp_path / "column.dat", ["time", "v(out)", "v(x63)", "v(xcolumn.xtile31.xpixel_10_int)", "i(vdda)"],
-                [time, out, out, out, -np.ones_like(time)])
-    assert post.column(tmp_path)["signal_error_pct"] > 20
-
-
 def test_mismatch_residual_sign(tmp_path):
     time, out = frame_ramps(2, [-35.0, 1750.0 * 5])
     write_table(tmp_path / "mismatch.dat", ["time", "v(out)"], [time, out])
@@ -127,7 +107,8 @@ def test_powerdown_currents_keep_their_signs(tmp_path):
 
 
 def test_post_fails_on_a_missing_table(tmp_path, capsys):
-    assert post.main(["column", "--folder", str(tmp_path)]) == 1
+    (tmp_path / "run.log").write_text("Initial Transient Solution\n")
+    assert post.main(["mismatch", "--folder", str(tmp_path)]) == 1
     assert "=" not in capsys.readouterr().out
 
 

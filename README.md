@@ -4,27 +4,33 @@ CHORAL is a column slice of a light-section range-finder sensor on SKY130. Each 
 ambient photocurrent in an nfet switched-current memory while the sheet beam is off, and sinks the
 same current again while the beam is on, so only the beam's charge reaches the integration node.
 The slice holds 64 pixels on one column bus, the column bias, the column load, a sample-and-hold
-and a two-stage Miller buffer, with the phase drivers of the selected row.
+and a two-stage Miller buffer, with the phase drivers of the selected row. The pixels are drawn as
+2x2 tiles that span this column and its neighbour, so the column is 32 tiles, and the neighbour's
+64 pixels stay idle on their own column lines in every bench.
 
 The memory's charge injection is cancelled by a dummy switch in two parts: a fixed section that
-swings, like the sampling switch, to a level held one switch Vgs above a replica of the memory
-gate, so that neither charge follows the supply, and four binary-weighted trim segments that
-swing only to VTRIM, below their channel onset, so that each code step moves overlap charge alone
-(28 to 31 pA at 2 nA of ambient over tt, ss and ff, from the trim bench of the run below, on the
-schematic). A production trim searches the 4-bit code at 2 nA with the beam off.
+swings, like the sampling switch, to VSAMP, a level held one switch Vgs above a replica of the
+memory gate, so that neither charge follows the supply, and four binary-weighted trim segments
+that swing only to VTRIM, below their channel onset, so that each code step moves overlap charge
+alone. A production tester searches the 4-bit code once, at 1.8 V and 27 C, at 2 nA with the beam
+off, and the code then holds over the supply and temperature range.
 
 ```
-IREF 1 uA --> column_bias --IB (5 nA)----------------------------------------+
-                  |  VBC VCN VRST VTRIM VBN IBUF, power-down clamps          |
-                  v                                                         v
-phase inputs -> phase_driver --> RST SUB_N SAMP DUMF DUM[3:0] SELJ_N SEL -> pixel x64
-TRIM[3:0]          |                                                        |
-                   +--> SH                         column_load (1 uA) <-- COL
-                                                           |
-                                          sample_hold (TG, 1 pF MIM)
-                                                           |
-                                          buffer (two-stage Miller) --> OUT, 1 pF
+IREF 1 uA --> column_bias --IB (5 nA)-------------------------------------------+
+                  |  VBC VCN VRST VTRIM VBN IBUF, lines held at a rail in PD    |
+                  v                                                            v
+phase inputs -> phase_driver --> RST SUB_N SAMP DUMF DUM[3:0] SELJ_N SEL -> pixel_tile x32
+TRIM[3:0], PD      |  VSAMP (SAMP, DUMF high level)                            |
+                   +--> SH                            column_load (1 uA) <-- COL
+                                                              |
+                                             sample_hold (TG, 1 pF MIM)
+                                                              |
+                                             buffer (two-stage Miller) --> OUT, 1 pF
 ```
+
+Every frame starts from power-down: wake (6 cycles), precharge (2), memorize (MEM_COUNT), sample
+(1), connect (1), integrate (INT_COUNT), hold (3) and read (8), at 1 MHz. The datasheet
+(`doc/datasheet.rst`) gives the phases, ports and every figure.
 
 ## Results
 
@@ -73,11 +79,12 @@ dark memorize.
 
 ## Tools
 
-The project needs xschem, Magic, ngspice (45), GNU make, Python 3.11 with numpy, scipy, pytest and matplotlib, the
-SKY130 PDK (sky130A) under `$PDK_ROOT`, and the sign-off command `signoff`, which judges the
-benches against the specification's limits. The last line of `signoff run` is its verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed, with its
-reason, in `signoff/pending`.
+The project needs xschem, Magic, netgen, KLayout, ngspice (45), GNU make, Python 3.11 with numpy,
+scipy, pytest and matplotlib, the SKY130 PDK (sky130A) under `$PDK_ROOT`, and the sign-off command
+`signoff`, which judges the benches against the specification's limits and checks the drawn tile
+(KLayout and Magic DRC, netgen LVS, Magic extraction). The last line of `signoff run` is its
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is
+listed, with its reason, in `signoff/pending`.
 
 ## Running
 
@@ -87,20 +94,25 @@ memorized ambient, a dark memorize, a half beam), printing its figures and drawi
 
     make frame
 
-Set-up and the tests (the measurement tests, then `signoff run` on every bench at every corner):
+Set-up and the tests (the measurement tests, then `signoff run` on the tile and on every bench at
+every corner):
 
     make test
 
-`make layout` draws the pixel tile with Magic and writes `build/layout/pixel.mag`,
-`build/layout/pixel_tile.mag` and `build/layout/pixel_tile.gds`. `signoff run signoff/tile.toml`
-checks it (KLayout and Magic DRC, netgen LVS) and runs the tile bench on its extraction, and
-`make layout-plot` redraws `doc/plots/pixel_tile.png`.
+`make layout` draws the pixel tile with Magic into `build/layout/`, and `make extract` extracts it
+after LVS into `build/extracted/`. `signoff run signoff/tile.toml` checks the tile and runs the
+tile bench on its extraction, and `make layout-plot` redraws `doc/plots/pixel_tile.png`.
 
 ![The pixel tile](doc/plots/pixel_tile.png)
 
-`make trim` runs the trim search at tt, ss and ff and rewrites `spice/trim_codes.spice`, which the
-column and mismatch decks read. `make tolerance` reruns the pixel benches at tt with simulator
-tolerances ten times tighter and rewrites `doc/tolerance.rst`.
+The 2x2 tile (48 x 40 um) from `layout/pixel_tile.tcl`: the four pixels are mirrored so that their
+memories, switches and shared dummy rows meet at the centre.
+
+Records made outside CI, each written by its make target: `make trim` searches the code at
+1.8 V, 27 C on the tt, ss and ff processes and rewrites `spice/trim_codes.spice`, which the column
+and mismatch decks read. `make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges (`doc/crossings.rst`), and `make tolerance` reruns the pixel benches at tt
+with simulator tolerances ten times tighter (`doc/tolerance.rst`).
 
 ## Layout of the repository
 
@@ -108,9 +120,9 @@ tolerances ten times tighter and rewrites `doc/tolerance.rst`.
 |---|---|
 | `xschem/` | leaf schematics and symbols, one block a file |
 | `layout/` | Magic Tcl that draws the 2x2 pixel tile from the kit's device generators |
-| `spice/` | the full column and the short column (generated by `choral/netlists.py`), the trim record |
+| `spice/` | the full column (32 tiles) and the short column (one tile), generated by `choral/netlists.py`, and the trim record |
 | `benches/` | ngspice decks, one for each bench, and their shared sources |
 | `choral/` | measurement, the trim search, the frame timing and the plots |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest for the measurement code, with its inputs in `tests/cases/` |
+| `signoff/` | the sign-off configurations (column and tile), the locked limits and the pending list |
+| `tests/` | pytest for the measurement code, with its inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, failure notes and plots |
