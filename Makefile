@@ -54,8 +54,10 @@ layout-plot: layout
 # CHECKS
 test: setup netlist layout
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/tile.toml 2>&1 | tee build/signoff_tile.log
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+	status=0; \
+	signoff run signoff/tile.toml 2>&1 | tee build/signoff_tile.log || status=1; \
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log || status=1; \
+	exit $$status
 
 signoff: setup netlist layout
 	signoff run signoff/tile.toml 2>&1 | tee build/signoff_tile.log

@@ -99,6 +99,12 @@ Layout
 - **X coupled to G.** The first two-finger layout put 1.14 fF between X and G. M1 and M2 now share
   their diffusion, the X line passes beside M1's gate over a VSS shield, and the coupling is
   0.67 fF.
+- **J line beside COL.** The tile ran the J line (IB) on the metal3 stripe next to COL, 3.85 fF
+  of coupling a tile, 123 fF over the column against about 400 fF on IB. On the full column COL's
+  fall at wake kicked IB down by 0.5 V, and IB then climbed back at J's few nA through all of
+  memorize; while integrating, COL's rise pushed current through IB into X. The column bench read
+  a signal error of 41%, while the short column, whose left-out tiles stand as plain capacitors,
+  saw nothing. A VDD stripe now lies between COL and IB, and IB couples to VDD and VRST only.
 - **Bench too slow with a light VRST.** The tile bench's second column had only 150 fF on its VRST
   and rang (the DR13 case, before the generator had its own pole). It carries the idle rows' load.
 - **Row judged on the schematic.** Listing the column blocks as cells without layout in the tile
@@ -154,3 +160,7 @@ Measurement
 - **Probes into the extracted tile.** A probe through two levels of hierarchy
   (v(xcolumn.xtile0.xpixel_10.int)) is not renamed for the extracted netlist; the benches name the
   extracted net (xpixel_10_int) directly.
+- **Full column's operating point in power-down.** With 128 extracted pixels the operating point
+  in power-down did not converge at reltol 1e-5, and ngspice's transient fallback made one frame
+  take over 20 minutes. The column bench relaxes reltol to 1e-4 in its own decks; its figures are
+  held steps of tens of mV. The three frames run side by side, each from power-down.
