@@ -56,10 +56,10 @@ def deck_text(name, ambient, beam, code, header, netlist, frame=Frame()):
     lines = [
         f"CHORAL column: the {name} frame on the full column at code {code}",
         f".include {header}",
-        # With 128 pixels the operating point in power-down does not converge at the configured
-        # reltol of 1e-5 and ngspice falls back to a transient one. The figures here are held
-        # steps of tens of mV and a supply current, so reltol is relaxed to 1e-4 for this deck
-        # alone; abstol, vntol, chgtol and gmin stay as configured.
+        # With 128 pixels the operating point in power-down did not converge at reltol 1e-5
+        # (itl1 1000), and with ngspice's transient fallback one frame ran for over 20 minutes.
+        # The figures here are held steps of tens of mV and a supply current, so reltol is 1e-4
+        # for this deck alone; abstol, vntol, chgtol and gmin stay as configured.
         "* reltol relaxed for the full column's operating point in power-down",
         f".option reltol={RELTOL:g}",
         f".include {netlist}",

@@ -134,8 +134,10 @@ sequencer and is taken up with it.
        diffusions, and a 255-cycle integration at 1 nA read 3.5%.
      - major
      - MDF and the 15 trim segments share one row of 17 diffusions in the layout, and MS keeps G
-       on the middle diffusion of its two fingers. The schematic carries the same areas. The
-       leakage off G at ff fell to about 1.2 pA (scratch deck).
+       on the middle diffusion of its two fingers. The schematic carries the same areas. On the
+       schematic the leakage off G at ff fell to about 1.2 pA (scratch deck); on the extracted
+       tile the memorize bench's gate droop at ff (about 0.8 mV in 255 us on 1.1 pF) points to
+       about 3.5 pA, which the 255-cycle frame at ff still holds to the efficiency row.
      - ``trim`` bench: a 255-cycle frame at 1 nA counts in ``efficiency_min_pct``
    * - DR13
      - The VRST amplifier was compensated by its load: 63 degrees with 63 idle rows, 13 degrees
