@@ -11,7 +11,8 @@ lines in every bench.
 
 Every pixel in every figure below is the extracted tile (Magic, capacitance only), and the column
 blocks are simulated from their schematics with their junction areas. "Bench X" means the bench X
-of ``signoff run signoff/choral.toml`` in the run of ``.ci/run`` named in the README, at the corner
+of ``signoff run signoff/choral.toml`` (or ``signoff/tile.toml`` for the tile) in the run of
+``.ci/run`` from a fresh clone on 2026-12-22 that the README's results come from, at the corner
 given. "Trimmed" means at the code that the trim search found at 1.8 V, 27 C on that corner's
 process. Nothing here comes from the error model, which is not built yet.
 
@@ -75,12 +76,46 @@ Column slice ports
 Frame
 -----
 
-A frame at 1 MHz runs precharge (2 cycles), memorize (MEM_COUNT, 60 in the benches), sample (1),
-connect (1), integrate (INT_COUNT, 40 in the benches), hold (3) and read (8). The phase driver
-raises DUMF, and DUM[k] where TRIM[k] is set, from sample to the end of hold, and holds them low in
-power-down, wake, precharge, memorize and read. SAMP and DUMF swing to VSAMP, a level that the
-phase driver holds one switch Vgs above a replica of the memory gate, so the charge that either one
-moves does not follow the supply. DUM[k] swing to VTRIM. The benches' timing is generated from ``choral/phases.py``.
+Every frame starts from power-down and runs at 1 MHz. The column's operating point in power-down
+stands for an idle of any length, and every bench that memorizes starts from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - What happens
+   * - wake
+     - 6
+     - PD falls; the bias lines leave their power-down rails. VRST must be up before precharge,
+       which takes 5.9 to 6.6 us with the full column's 127 idle pixels on it
+   * - precharge
+     - 2
+     - SAMP and SELJ rise; RST and SUB hold X and the memory gate near VRST
+   * - memorize
+     - MEM_COUNT (60 in the benches)
+     - SUB opens; the memory settles to J plus the ambient
+   * - sample
+     - 1
+     - SAMP falls, DUMF and the selected DUM[k] rise on the same edge
+   * - connect
+     - 1
+     - X joins INT while RST still holds both at VRST
+   * - integrate
+     - INT_COUNT (40 in the benches)
+     - RST opens with the beam strobe; SEL and SH are on
+   * - hold
+     - 3
+     - SUB opens; SH falls after one cycle
+   * - read
+     - 8
+     - the buffer drives the held sample; then the column powers down
+
+The phase driver raises DUMF, and DUM[k] where TRIM[k] is set, from sample to the end of hold, and
+holds them low in power-down, wake, precharge, memorize and read. SAMP and DUMF swing to VSAMP,
+which the phase driver holds one switch Vgs above a replica of the memory gate, so the charge that
+either one moves does not follow the supply. DUM[k] swing to VTRIM. The benches' timing is
+generated from ``choral/phases.py``.
 
 Main function
 -------------
@@ -94,34 +129,38 @@ Main function
      - Source
    * - Signal error, 2 nA beam over 2 nA of memorized ambient, worse of the dark-memorize and
        half-beam comparisons
-     - 0.53%
+     - 0.21%
      - at most 5%
-     - bench column, tt, full column, trimmed code 7
-   * - Held step of a 2 nA beam over 40 us (OUT)
-     - 282.4 mV
+     - bench column, tt, full column, trimmed code 4
+   * - Held steps: 2 nA over 2 nA ambient, 2 nA after a dark memorize, 1 nA after a dark memorize
+     - 265.0 mV, 264.8 mV, 132.7 mV
      -
      - bench column, tt
-   * - Held steps: 2 nA over 2 nA ambient, 1 nA beam after a dark memorize
-     - 282.2 mV, 140.5 mV
-     -
-     - bench column, tt
-   * - Active supply current of the analog column, with the 1 uA reference
-     - 11.3 uA
+   * - Active supply current of the analog column, with the 1 uA reference, averaged over the
+       three frames
+     - 13.4 uA
      - at most 40 uA
      - bench column, tt (the sequencer's share is not included; it is not built)
 
+The column bench simulates each of its three frames from the power-down operating point in a run
+of its own, with reltol relaxed from 1e-5 to 1e-4 for that deck alone: with 128 extracted pixels
+the operating point in power-down did not converge at 1e-5 (with 1000 iterations), and one frame
+with ngspice's transient fallback ran for over 20 minutes.
+
 .. image:: plots/column_frame.png
 
-OUT, INT and X of row 63 over the three frames of the column bench (tt, schematic): a 2 nA beam
+OUT, INT and X of row 63 in the three runs of the column bench (tt), drawn side by side: a 2 nA beam
 over 2 nA of ambient, a 2 nA beam after a dark memorize, and a 1 nA beam after a dark memorize.
 
 Suppression and trim
 --------------------
 
-All figures in this section are after trim. The trim search memorizes 2 nA with the beam off,
-sets one bit a step from the top while the residual is positive, and keeps the better of the final
-code and its neighbour. Residuals are taken from the slope of OUT over the integration window and
-scaled by a 2 nA beam after a dark memorize at the same code.
+All figures in this section are after trim. The trim search runs at 1.8 V and 27 C on the corner's
+process, as a production tester would: it memorizes 2 nA with the beam off, sets one bit a step from
+the top while the residual is positive, and keeps the better of the final code and its neighbour.
+The code is then judged at the corner's own supply and temperature. Residuals are taken from the
+slope of OUT over the integration window and scaled by a 2 nA beam after a dark memorize at the same
+code. Every simulated frame starts from power-down.
 
 .. list-table::
    :header-rows: 1
@@ -131,38 +170,45 @@ scaled by a 2 nA beam after a dark memorize at the same code.
      - ss
      - ff
      - Limit
-   * - Trim code (neighbour)
-     - 7 (6)
-     - 4 (3)
-     - 11 (10)
+   * - Code searched at 1.8 V, 27 C (code found at the corner itself, for the record)
+     - 4 (4)
+     - 4 (4)
+     - 4 (4)
      - 1 to 14
-   * - Step between the two final codes
-     - 30.7 pA
-     - 28.8 pA
-     - 28.4 pA
+   * - Step between the two final codes, at the corner
+     - 34.1 pA
+     - 48.4 pA
+     - 29.3 pA
      - 50 pA (plan)
    * - Residual at 2 nA
-     - -15.0 pA (0.75%)
-     - -5.1 pA (0.26%)
      - -4.6 pA (0.23%)
+     - 3.5 pA (0.18%)
+     - -8.2 pA (0.41%)
      - at most 2%
-   * - Efficiency at 1, 2, 3, 5 nA
-     - 98.68, 99.25, 99.41, 99.51%
-     - 99.32, 99.74, 99.81, 99.82%
-     - 99.62, 99.77, 99.79, 99.79%
+   * - Efficiency at 1, 2, 3, 5 nA (40 cycles)
+     - 99.40, 99.77, 99.85, 99.89%
+     - 99.81, 99.82, 99.85, 99.89%
+     - 99.05, 99.59, 99.72, 99.79%
+     - at least 95%
+   * - Efficiency at 1 nA over 255 cycles
+     - 99.96%
+     - 99.31%
+     - 96.56%
      - at least 95%
    * - Sigma of the residual at 2 nA, 30 mismatch samples at the typical code
-     - 0.35% (mean -0.78%)
+     - 0.17% (mean -0.28%)
      -
      -
      - at most 1.5%
 
-Source: benches trim (short column, each corner) and mismatch (short column, tt). Before trim the
-residual at 2 nA runs from about +10% (code 0) to -11% (code 15) at tt, from a scratch sweep with
-ideal biases that was not repeated on the bench.
+Source: benches trim (one tile with the column blocks and the left-out tiles' line loads, each
+corner) and mismatch (the same, tt). In scratch decks at a fixed code, the supply coefficient of
+the residual at 2 nA fell from +281 to -4.4 pA/V and its temperature coefficient from +1.01 to
++0.21 pA/K at tt when SAMP and DUMF moved from VDD to VSAMP (schematic, before the tile was
+extracted).
 
-Memory, wake-up and buffer
---------------------------
+Memory, wake-up and bias
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -172,40 +218,65 @@ Memory, wake-up and buffer
      - ss
      - ff
      - Limit
-   * - Memorize settling within 0.5% of 0.5 nA
-     - 62.5 us
-     - 71.5 us
-     - 60.3 us
+   * - Memorize settling within 0.5% of 0.5 nA, from power-down
+     - 66.0 us
+     - 62.3 us
+     - 68.1 us
      - at most 100 us
+   * - J into the selected pixel
+     - 4.93 nA
+     - 4.78 nA
+     - 5.28 nA
+     - 
    * - Memory gate droop over 255 cycles after sampling 0.5 nA
-     - -47 uV
-     - -44 uV
-     - -684 uV
-     -
+     - -84 uV
+     - -80 uV
+     - -802 uV
+     - 
    * - Wake-up after 1 ms of power-down, OUT within 1% of the held sample
-     - 0.91 us
-     - 1.02 us
-     - 0.87 us
+     - 1.05 us
+     - 1.15 us
+     - 1.01 us
      - at most 2 us
-   * - Held sample lost over 1 ms of power-down (OUT after wake)
-     - 0.002%
-     - 0.000%
+   * - Held sample lost over 1 ms of power-down
+     - 0.001%
+     - -0.001%
      - -0.067%
-     -
-   * - Buffer phase margin into 1 pF
+     - 
+   * - VRST within 1 mV after wake, full column's idle load
+     - 5.9 us
+     - 6.6 us
+     - 6.1 us
+     - 
+   * - VBC within 1 mV after wake
+     - 15.0 us
+     - 15.2 us
+     - 15.1 us
+     - 
+   * - IB within 1 mV after wake (its switch closes at precharge)
+     - 16.5 us
+     - 16.7 us
+     - 16.7 us
+     - 
+   * - Buffer phase margin into 1 pF, worst of 0.25, 0.5 and 0.75 V
      - 74.7 deg
      - 81.4 deg
-     - 67.6 deg
+     - 67.4 deg
      - at least 55 deg
    * - Buffer unity-gain frequency
      - 3.09 MHz
      - 3.12 MHz
      - 3.02 MHz
-     -
+     - 
+   * - VRST loop phase margin, worst of full column, one tile and no load, dark and lit
+     - 72.6 deg
+     - 81.4 deg
+     - 78.0 deg
+     - at least 55 deg
 
-Sources: benches memorize, wake and buffer at each corner. Note that the memory gate leaks about
-2.7 pA at ff, 70 C (the memorize bench's droop at ff on 1 pF, 684 uV in 255 us, schematic): over a 40-cycle integration this is part of what the trim corrects, but at
-INT_COUNT near 255 it becomes an error of tens of pA at the end of the window.
+Sources: benches memorize, wake, buffer and vrst at each corner. The memory gate's droop at ff,
+70 C is its leakage (about 3.5 pA on 1.1 pF); the trim bench's 255-cycle frame at 1 nA carries it
+(96.56% at ff).
 
 Swing at ss
 -----------
@@ -216,24 +287,25 @@ Swing at ss
    * - Figure
      - Value
      - Limit
-   * - Highest input that the follower tracks within 1 mV
-     - 0.991 V
+   * - Highest and lowest input that the follower tracks within 1 mV
+     - 0.989 V, 0.038 V
      -
    * - COL over a full-scale (2 nA) integration
-     - 0.288 to 0.548 V
+     - 0.299 to 0.548 V
      -
-   * - Margin between the two
-     - 443 mV
-     - at least 0 mV
+   * - Margin at the top and at the bottom
+     - 441 mV, 262 mV
+     - at least 0 mV (the worse of the two)
    * - INT and X at the top of the swing
-     - 1.234 V, 1.234 V (gap 0.02 mV)
+     - 1.235 V, 1.235 V
      -
    * - Slope of INT over the top half of the swing against the bottom half
-     - 0.16%
+     - 0.76%
      - at most 5%
 
-Source: bench swing at ss (1.62 V, 0 C). At the skew corners (``make crossings``, outside CI,
-``doc/crossings.rst``) the least margin is 298 mV, at sf, 1.62 V, 0 C.
+Source: bench swing at ss (1.62 V, 0 C). The record of the crossings, ``doc/crossings.rst``, is
+of the schematic column before this revision and has not been made again (see
+``signoff/pending``).
 
 Power-down
 ----------
@@ -246,7 +318,7 @@ Power-down
      - Limit
    * - VDDA current of the full column in power-down, every photodiode lit with 5 nA, reference on
        VDDA
-     - 0.196 uA
+     - 0.205 uA
      - at most 1 uA
    * - Current drawn from the reference
      - 0.006 nA
@@ -254,13 +326,31 @@ Power-down
 
 Source: bench powerdown at ff (1.98 V, 70 C).
 
+Pixel tile
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Tile size, 2x2 pixels
+     - 48 x 40 um (1920 um2)
+   * - Extracted wiring capacitance of the tile
+     - 365 fF
+   * - Memorization of 0.5 nA from power-down, worst of the four pixels
+     - 66.3 us (tt), 62.5 us (ss), 68.3 us (ff), limit 100 us
+
+Source: ``signoff run signoff/tile.toml`` (KLayout and Magic DRC clean, netgen LVS matched), bench
+tile on the extracted tile.
+
+.. image:: plots/pixel_tile.png
+
 Not yet characterized
 ---------------------
 
 - Noise: photocurrent shot noise and the sampled kT/C on the memory gate belong to the error model,
-  which is not built.
-- The extracted tile, the sequencer and a whole frame from power-down with the sequencer in the
-  loop.
-- At the crossings outside the three corners (``doc/crossings.rst``) every figure holds its row
-  except memorize settling at fs, 1.62 V, 70 C (104.7 us against 100 us), which stays on the
-  pending list.
+  which is not built, and so does the chance that the trim search ends one code off (DR14).
+- The sequencer, and a whole frame with the sequencer in the loop.
+- ``doc/tolerance.rst`` records the tolerance study of the schematic column before this revision;
+  it has not been rerun on the extracted tile.

@@ -118,7 +118,9 @@ sequencer and is taken up with it.
      - blocker
      - Every bias line sits at a rail through power-down and is pulled hard towards its level at
        wake: VBP from a 20-unit diode at 1 uA, VBC and VCN from 20-unit replicas at about
-       100 nA, VTRIM at 400 nA, IB held at VDD. The wake phase stays at two cycles.
+       100 nA, VTRIM at 400 nA, IB held at VDD. The wake phase is six cycles, because VRST
+       takes 5.9 to 6.6 us to rise with the full column's idle pixels on it, and precharge
+       needs it up.
      - ``memorize`` bench from the power-down operating point at every corner; ``trim``,
        ``mismatch``, ``column`` and ``tile`` benches start from power-down too; ``wake`` bench
        prints each line's recovery; ``make crossings``

@@ -36,23 +36,25 @@ Every frame starts from power-down: wake (6 cycles), precharge (2), memorize (ME
 
 <!-- results:begin -->
 Copied by `python3 -m choral.results` from the table of `signoff run signoff/choral.toml` of
-2026-12-21, on schematic netlists (no block is drawn yet), verdict SIGNOFF OPEN. Rows not
-built yet are listed in `signoff/pending`.
+2026-12-22, verdict SIGNOFF OPEN. Every pixel is the extracted 2x2 tile; the column blocks
+are simulated from their schematics, which the sign-off still calls "on the schematic". Rows
+not built yet are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Suppression efficiency after trim, worst of 1, 2, 3 and 5 nA of ambient, extracted tile | at least 95 | 98.678 | % | tt | 98.678 | 99.623 | met on the schematic |
-| Magnitude of the systematic residual after trim at 2 nA, as a share of the ambient | at most 2 | 0.74862 | % | tt | 0.22814 | 0.74862 | met on the schematic |
-| Distance of the trimmed code from either end of the 4-bit range | at least 1 | 4 | codes | ss | 4 | 7 | met on the schematic |
-| Suppression efficiency after trim at 2 nA, typical, extracted tile | at least 98.5 | 99.251 | % | tt | 99.251 | 99.251 | met on the schematic (stretch) |
-| Sigma of the residual at 2 nA after trim over mismatch samples, as a share of the ambient | at most 1.5 | 0.35296 | % | tt, sigma of 30 samples | 0.35296 | 0.35296 | met on the schematic |
-| Time for the memorized current to settle within 0.5% of a 0.5 nA ambient | at most 100 | 71.514 | us | ss | 60.343 | 71.514 | met on the schematic |
-| Wake-up from power-down until the buffer output holds the sample within 1% | at most 2 | 1.018 | us | ss | 0.8749 | 1.018 | met on the schematic |
-| Phase margin of the buffer's follower loop into 1 pF (the slice has no self-biased block, so start-up is shown by the wake row) | at least 55 | 67.613 | deg | ff | 67.613 | 81.436 | met on the schematic |
-| Least margin between the follower output over the full integration swing and the buffer's input range | at least 0 | 442.82 | mV | ss | 442.82 | 442.82 | met on the schematic |
-| Active supply current over a frame of the transistor-level column; the sequencer's share comes from the flow's power report and is added in the datasheet | at most 40 | 11.316 | uA | tt | 11.316 | 11.316 | met on the schematic |
-| Power-down current of the analog column from its supply | at most 1 | 0.19601 | uA | ff | 0.19601 | 0.19601 | met on the schematic |
-| Held signal of a 2 nA beam over 2 nA of memorized ambient against the same beam after a dark memorize, full column | at most 5 | 0.52907 | % | tt | 0.52907 | 0.52907 | met on the schematic |
+| Suppression efficiency after trim, worst of 1, 2, 3 and 5 nA of ambient and of the default and the longest (255-cycle) integration, extracted tile; the code is searched once at 1.8 V, 27 C on the corner's process, as a production tester would, and judged at the corner's own supply and temperature | at least 95 | 96.559 | % | ff | 96.559 | 99.402 | met on the schematic |
+| Magnitude of the systematic residual after trim at 2 nA, as a share of the ambient, with the code searched at 1.8 V, 27 C on the corner's process | at most 2 | 0.4099 | % | ff | 0.17617 | 0.4099 | met on the schematic |
+| Distance of the code searched at 1.8 V, 27 C on the corner's process from either end of the 4-bit range | at least 1 | 4 | codes | tt | 4 | 4 | met on the schematic |
+| Suppression efficiency after trim at 2 nA, typical, extracted tile | at least 98.5 | 99.77 | % | tt | 99.77 | 99.77 | met on the schematic (stretch) |
+| Sigma of the residual at 2 nA after trim over mismatch samples, as a share of the ambient | at most 1.5 | 0.1664 | % | tt, sigma of 30 samples | 0.1664 | 0.1664 | met on the schematic |
+| Time for the memorized current to settle within 0.5% of a 0.5 nA ambient, from power-down through the frame's wake and precharge | at most 100 | 68.093 | us | ff | 62.259 | 68.093 | met on the schematic |
+| Wake-up from power-down until the buffer output holds the sample within 1% | at most 2 | 1.151 | us | ss | 1.0083 | 1.151 | met on the schematic |
+| Phase margin of the buffer's follower loop into 1 pF, worst over the held sample's range (the slice has no self-biased block; the bias lines' recovery from power-down is shown by the memorize row, which starts from power-down) | at least 55 | 67.428 | deg | ff | 67.428 | 81.428 | met on the schematic |
+| Phase margin of the VRST generator's loop, worst over the loads that the column and its benches give it, idle rows' photocurrent included | at least 55 | 72.644 | deg | tt | 72.644 | 81.4 | met on the schematic |
+| Least margin between the follower output over the full integration swing and the buffer's input range | at least 0 | 261.79 | mV | ss | 261.79 | 261.79 | met on the schematic |
+| Active supply current over a frame of the transistor-level column; the sequencer's share comes from the flow's power report and is added in the datasheet | at most 40 | 13.371 | uA | tt | 13.371 | 13.371 | met on the schematic |
+| Power-down current of the analog column from its supply | at most 1 | 0.20465 | uA | ff | 0.20465 | 0.20465 | met on the schematic |
+| Held signal of a 2 nA beam over 2 nA of memorized ambient against the same beam after a dark memorize, full column | at most 5 | 0.20836 | % | tt | 0.20836 | 0.20836 | met on the schematic |
 | The same signal error over a whole frame with the sequencer in the loop, from power-down to hold | at most 5 |  | % |  |  |  | not measured |
 | Model residual at 2 nA at the trimmed code against transistors | at most 20 |  | pA |  |  |  | not measured |
 | Sequencer outputs that differ from the reference model | at most 0 |  | count |  |  |  | not measured |
@@ -62,20 +64,23 @@ built yet are listed in `signoff/pending`.
 | Worst setup or hold slack of the sequencer at the slow corner | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack of the sequencer at the fast corner | at least 0 |  | ns |  |  |  | not measured |
 | On-chip variation derate applied in the flow's timing | at least 5 |  | % |  |  |  | not measured |
-| Slope of INT over the top half of a full-scale beam against the bottom half, so that a J branch out of headroom cannot hide in a ratio of two clipped frames; the limit is the specification's 5% signal error | at most 5 | 0.16194 | % | ss | 0.16194 | 0.16194 | met on the schematic |
+| Slope of INT over the top half of a full-scale beam against the bottom half, so that a J branch out of headroom cannot hide in a ratio of two clipped frames; the limit is the specification's 5% signal error | at most 5 | 0.76149 | % | ss | 0.76149 | 0.76149 | met on the schematic |
 <!-- results:end -->
 
-The whole of `.ci/run` from a fresh clone took 7 min 12 s of wall time on 8 cores, with 18 min 53 s
-of user time (the same run as the table). It has not been timed on 2 cores. The datasheet
-(`doc/datasheet.rst`) gives every figure at every corner, the design review
-(`doc/design_review.rst`) the cases that shaped the plan, and `doc/crossings.rst` and
-`doc/tolerance.rst` the records made outside CI.
+The whole of `.ci/run` from a fresh clone took 29 min 40 s of wall time on 8 cores, with
+153 min 42 s of user time (the same run as the table). It has not been timed on 2 cores. In the
+same run `signoff run signoff/tile.toml` said SIGNOFF PASS: the tile is DRC clean in KLayout and
+Magic, matches its schematic in netgen, catches its planted fault, and memorizes 0.5 nA from
+power-down in at most 68.3 us (ff) on its extraction. The datasheet (`doc/datasheet.rst`) gives
+every figure at every corner, and the design review (`doc/design_review.rst`) the cases that
+shaped the design. `doc/crossings.rst` and `doc/tolerance.rst` are records of the schematic
+column before this revision; neither has been made again yet (`signoff/pending`).
 
 ![Three frames of the full column at tt](doc/plots/column_frame.png)
 
-OUT, INT and X of the selected row over three frames of the column bench (schematic, tt): a 2 nA
-beam over 2 nA of memorized ambient, a 2 nA beam after a dark memorize, and a 1 nA beam after a
-dark memorize.
+OUT, INT and X of the selected row in the three runs of the column bench (extracted tile, tt),
+each from power-down: a 2 nA beam over 2 nA of memorized ambient, a 2 nA beam after a dark
+memorize, and a 1 nA beam after a dark memorize.
 
 ## Tools
 
