@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each failure met while designing, with its cause and the fix. Figures are from schematic runs in
-scratch decks unless a bench is named.
+scratch decks unless a bench or the extracted tile is named.
 
 Pixel and phase driver
 ----------------------
@@ -164,3 +164,18 @@ Measurement
   in power-down did not converge at reltol 1e-5, and ngspice's transient fallback made one frame
   take over 20 minutes. The column bench relaxes reltol to 1e-4 in its own decks; its figures are
   held steps of tens of mV. The three frames run side by side, each from power-down.
+- **Precharge before VRST was up.** With the plan's two-cycle wake, VRST (clamped to VSS in
+  power-down, with the full column's 127 idle pixels and their photocurrent on it) was still near
+  0.4 V when precharge began at ss. SUB, a pfet, cannot pass X up from there, so the memory gate
+  stayed near 0.16 V and memorization climbed from below: the memorize bench on the extracted tile
+  read 136 us at ss, the swing bench's INT clipped at the supply, and the first trim record at ss
+  found code 7 instead of 4. The wake phase is six cycles; VRST is within 1 mV 5.9 to 6.6 us after
+  wake.
+- **Operating point in power-down at ss with some trim codes.** The first fresh-clone CI run lost
+  the trim bench at ss: the search deck for code 5 at 1.62 V, 0 C did not converge in 1000
+  iterations and fell back to a transient operating point. It converges with itl1 at 10000 (or
+  with reltol 1e-4), and the project's options now carry itl1=10000.
+- **Staircase reference read back low.** The swing bench's falling staircase starts at 0.4 V,
+  but the value read back from the table was a hair below it, and the floor measurement refused
+  the reference as outside the sweep. Both staircase readers accept 1 uV of rounding, and a test
+  covers it.
