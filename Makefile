@@ -9,7 +9,7 @@ CONFIG := signoff/choral.toml
 CELLS := pixel pixel_tile phase_driver column_bias column_load sample_hold buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist layout extract layout-plot test signoff frame trim tolerance crossings clean
+.PHONY: all setup netlist layout extract layout-plot test signoff frame datasheet trim tolerance crossings clean
 
 all: netlist
 
@@ -64,8 +64,16 @@ signoff: setup netlist layout
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 
 # MAIN JOB
-frame: setup netlist
-	$(PYTHON) -m choral.column_frame --config $(CONFIG)
+frame: setup netlist layout
+	$(PYTHON) -m choral.column_frame --config $(CONFIG) --plot doc/plots/frame.png
+
+# DATASHEET PLOTS
+# Drawn from the last `signoff run` of choral.toml (build/signoff/choral), the frame bench's
+# last run at tt and the committed crossing record.
+datasheet: setup layout
+	$(PYTHON) -m choral.column_frame --reuse --plot doc/plots/frame.png
+	$(PYTHON) -m choral.datasheet
+	$(PYTHON) -m choral.layout_plot build/layout/pixel_tile_flat.mag --out doc/plots/pixel_tile.png
 
 # RECORDS OUTSIDE CI
 trim: setup netlist extract

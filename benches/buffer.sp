@@ -48,6 +48,10 @@ let phase_margin_middle_deg = 180 + phase_middle
 let unity_gain_mhz = unity_middle/1e6
 echo "phase_margin_middle_deg = $&phase_margin_middle_deg"
 echo "unity_gain_mhz = $&unity_gain_mhz"
+* loop gain at the middle of the range, for the datasheet's plot
+let loop_mag_db = loop_db
+let loop_phase_deg = loop_phase
+wrdata buffer_loop.dat loop_mag_db loop_phase_deg
 
 alter vinp dc = 0.75
 op

@@ -1,10 +1,11 @@
-"""The main job: three frames of the full column at typical, their figures and a plot.
+"""The main job: whole frames of the full column at typical with the sequencer in the loop, and a plot.
 
-    python3 -m choral.column_frame [--config signoff/choral.toml] [--plot doc/plots/column_frame.png]
+    python3 -m choral.column_frame [--config signoff/choral.toml] [--plot doc/plots/frame.png]
 
-Runs the column bench at tt with `signoff sim` (extracted tile, column blocks on their
-schematics), prints what it printed, and draws OUT, INT and X of the selected row over the
-three frames, each of which starts from power-down.
+Runs the frame bench at tt with `signoff sim` (the trim search on the short column, then three
+frames of the full column with the extracted tile, the column blocks on their schematics and the
+sequencer in d_cosim), prints what it printed, and draws the frame with the full beam after a dark
+memorize: OUT and INT of the selected row above, the sequencer's outputs below.
 """
 
 import argparse
@@ -17,48 +18,52 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from .column import ANODE, FRAMES, INT, OUT  # noqa: E402
-from .phases import Frame  # noqa: E402
+from .column import INT  # noqa: E402
+from .frame import OUT, SAVED  # noqa: E402
 from .waveform import WaveformError, read  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+LOGIC_TRACES = (("v(pd)", "PD"), ("v(ph_samp)", "SAMP"), ("v(beam)", "BEAM"), ("v(busy)", "BUSY"),
+                ("v(valid)", "VALID"))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--config", default="signoff/choral.toml")
-    parser.add_argument("--plot", default="doc/plots/column_frame.png")
+    parser.add_argument("--plot", default="doc/plots/frame.png")
     parser.add_argument("--reuse", action="store_true", help="plot the last run's tables without simulating")
     options = parser.parse_args(argv)
 
     if not options.reuse:
-        result = subprocess.run(["signoff", "sim", options.config, "column", "--corner", "tt"], cwd=ROOT)
+        result = subprocess.run(["signoff", "sim", options.config, "frame", "--corner", "tt"], cwd=ROOT)
         if result.returncode != 0:
             return result.returncode
-    runs = sorted((ROOT / "build" / "signoff").glob("*column*/**/tt"), key=lambda path: path.stat().st_mtime)
+    runs = sorted((ROOT / "build" / "signoff").glob("*/spec/frame/tt"), key=lambda path: path.stat().st_mtime)
     if not runs:
-        print("column_frame: the column bench left no run at tt", file=sys.stderr)
+        print("column_frame: the frame bench left no run at tt", file=sys.stderr)
         return 1
     try:
-        tables = [read(runs[-1] / name / "column.dat", ["time", OUT, ANODE, INT]) for name, *_ in FRAMES]
+        table = read(runs[-1] / "dark" / "frame.dat", ["time"] + SAVED)
     except WaveformError as error:
         print(f"column_frame: {error}", file=sys.stderr)
         return 1
 
-    length = Frame().length * 1e6
-    figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
-    for index, table in enumerate(tables):
-        microseconds = table["time"] * 1e6 + index * length
-        labels = ("INT", "X", "OUT") if index == 0 else (None, None, None)
-        axes.plot(microseconds, table[INT], color="tab:red", linewidth=1, label=labels[0])
-        axes.plot(microseconds, table[ANODE], color="tab:orange", linewidth=1, label=labels[1])
-        axes.plot(microseconds, table[OUT], color="tab:blue", linewidth=1, label=labels[2])
-    axes.set_xlim(0, 3 * length)
-    axes.set_ylim(0, 1.6)
-    axes.set_xlabel("Time (us), three runs side by side")
-    axes.set_ylabel("V")
-    axes.grid(color="0.85", linewidth=0.5)
-    axes.legend(loc="upper right", fontsize=8, ncol=3)
+    microseconds = table["time"] * 1e6
+    figure, (analog, logic) = plt.subplots(2, 1, figsize=(6.4, 4.4), dpi=100, sharex=True,
+                                           gridspec_kw={"height_ratios": [3, 2]})
+    analog.plot(microseconds, table[INT], color="tab:red", linewidth=1, label="INT")
+    analog.plot(microseconds, table[OUT], color="tab:blue", linewidth=1, label="OUT")
+    analog.set_ylabel("V")
+    analog.set_ylim(0, 1.6)
+    analog.grid(color="0.85", linewidth=0.5)
+    analog.legend(loc="upper left", fontsize=8, ncol=2)
+    vdd = float(table["v(busy)"].max()) or 1.0
+    for offset, (signal, label) in enumerate(reversed(LOGIC_TRACES)):
+        logic.plot(microseconds, offset * 1.5 + table[signal] / vdd, color="black", linewidth=0.8)
+        logic.text(-1, offset * 1.5 + 0.3, label, fontsize=7, ha="right")
+    logic.set_yticks([])
+    logic.set_xlim(0, microseconds[-1])
+    logic.set_xlabel("Time (us), 2 nA beam after a dark memorize")
     figure.tight_layout()
     figure.savefig(ROOT / options.plot)
     plt.close(figure)

@@ -179,3 +179,11 @@ Measurement
   but the value read back from the table was a hair below it, and the floor measurement refused
   the reference as outside the sweep. Both staircase readers accept 1 uV of rounding, and a test
   covers it.
+- **Sequencer clocked twice an edge in d_cosim.** The first whole frame with the sequencer in the
+  loop ran wake in 4 cycles, memorize in 41 and hold in 2. The adc_bridge had a band between
+  in_low and in_high, so every clock edge reached Icarus as 0, X, 1, and Verilog counts both
+  0 to X and X to 1 as rising edges. The bridge now has one threshold (half of VDD), and the frame
+  bench fails unless the phases it reads off the sequencer's outputs have the table's lengths.
+- **d_cosim's outputs in the operating point.** d_cosim starts its outputs at 0, so ngspice takes
+  the operating point with PD, RST and SUB low, not in the idle row. The frame bench holds RST_N
+  low for the first 10 us, so the column spends them in power-down before START.
