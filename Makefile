@@ -77,5 +77,9 @@ tolerance: setup netlist layout
 crossings: setup netlist layout
 	$(PYTHON) -m choral.crossings --workers 6 --out doc/crossings.rst
 
+# the parameter file is collected from the model bench at tt, ss and ff (python3 -m choral.model collect)
+records: setup
+	$(PYTHON) -m choral.model records --parameters doc/records/model_parameters.json
+
 clean:
 	rm -rf build spec
