@@ -1,8 +1,4 @@
-"""Error and noise model of the pixel's current memory, against ambient, trim code and frame timing.
-
-    python3 -m choral.model bench
-    python3 -m choral.model records --parameters doc/records/model_parameters.json
-"""
+"""Error and noise model of the pixel's current memory, against ambient, trim code and frame timing."""
 
 import argparse
 import math
@@ -12,7 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import measure, trim
-from .phases import CLOCK, CONNECT, SAMPLE, Frame
+from .phases import CLOCK, Frame
 from .post import SLOPE_GUARD
 
 CHARGE = 1.602176634e-19
@@ -116,10 +112,6 @@ def j_change(p, ambient):
     return -p.j_conductance * summing_move(p, ambient)
 
 
-TERMS = {"settling": settling, "injection": injection, "coupling": coupling, "leakage": leakage,
-         "drain": drain, "j_change": j_change}
-
-
 def terms(p, ambient, code, frame=Frame()):
     return {
         "settling": settling(p, ambient, frame.memorize),
@@ -178,14 +170,15 @@ def shot_integrate(current, integrate=Frame().integrate):
 
 
 def noise_budget(p, ambient, beam=0.0, integrate=Frame().integrate):
+    """Noise terms of one frame; the sampled noise on G and the channel noise are estimates."""
     budget = {
-        "gate_sample": gate_sample(p, ambient),
+        "gate_estimate": gate_sample(p, ambient),
         "shot_memorize": shot_memorize(p, ambient),
         "shot_integrate": shot_integrate(ambient + beam, integrate),
         # M1 and J both conduct through the integration; their channel noise is taken as shot noise
-        "channel_integrate": shot_integrate(memorized(p, ambient) + p.j, integrate),
+        "channel_estimate": shot_integrate(memorized(p, ambient) + p.j, integrate),
     }
-    budget["total"] = math.sqrt(sum(value**2 for value in budget.values()))
+    budget["total_estimate"] = math.sqrt(sum(value**2 for value in budget.values()))
     return budget
 
 

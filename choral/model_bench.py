@@ -1,7 +1,4 @@
-"""Block decks that give the error model its parameters, and the model's sign-off bench.
-
-    python3 -m choral.model bench
-"""
+"""Block decks that give the error model its parameters, the model's sign-off bench and its records."""
 
 import csv
 import json
@@ -114,7 +111,7 @@ def edges_deck(code, header, netlist, dummy_line="DUMF", hold=False):
 
 
 def rest_deck(header, netlist):
-    """The memory at rest while it memorizes: DC sweeps, the gate's admittance and its noise.
+    """The memory at rest while it memorizes: the noise on G, and the admittances from X and from VCN.
 
     KLU breaks .noise in ngspice, so this deck asks for the sparse solver.
     """
@@ -339,11 +336,12 @@ def model_figures(p, search_p, code, transistor):
     budget = noise_budget(search_p, AMBIENT)
     figures.update({f"noise_{name}_pa": value * 1e12 for name, value in budget.items()})
     residuals = {candidate: residual(search_p, AMBIENT, candidate) for candidate in range(trim.TOP_CODE + 1)}
-    frames, table = frames_needed(residuals, budget["total"])
+    frames, table = frames_needed(residuals, budget["total_estimate"])
     figures["trim_frames"] = frames
     figures["trim_off_pct"] = 100 * table[frames]
     figures["trim_off_one_frame_pct"] = 100 * table[1]
     figures.update(parameter_figures(p))
+    figures["kt_over_c_uv"] = model.kt_over_c(p) * 1e6
     return figures
 
 
@@ -448,15 +446,16 @@ def records(options):
     out.mkdir(parents=True, exist_ok=True)
 
     # efficiency against ambient
-    rows = []
+    rows, names = [], []
     for name, (p, _, code) in corners.items():
         for ambient in RECORD_AMBIENTS:
             parts = terms(p, ambient, code)
+            names = list(parts)
             rows.append([name, code, ambient * 1e9, residual(p, ambient, code) * 1e12,
                          model.efficiency_pct(p, ambient, code)] + [value * 1e12 for value in parts.values()])
     write_record(out / "model_efficiency.csv", source,
                  ["corner", "code", "ambient_na", "residual_pa", "efficiency_pct"]
-                 + [f"{name}_pa" for name in model.TERMS], rows)
+                 + [f"{name}_pa" for name in names], rows)
 
     # efficiency against INT_COUNT
     rows = []
@@ -485,7 +484,7 @@ def records(options):
     for name, (_, search_p, _) in corners.items():
         budget = noise_budget(search_p, AMBIENT)
         residuals = {code: residual(search_p, AMBIENT, code) for code in range(trim.TOP_CODE + 1)}
-        frames, table = frames_needed(residuals, budget["total"])
+        frames, table = frames_needed(residuals, budget["total_estimate"])
         rows += [[name, term, value * 1e12, "", ""] for term, value in budget.items()]
         rows += [[name, "trim_off", "", count, 100 * share] for count, share in table.items()]
         rows.append([name, "trim_frames", "", frames, 100 * table[frames]])

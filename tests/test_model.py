@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from choral import measure, model, model_bench, trim
+from choral import measure, model, model_bench
 from choral.phases import Frame
 
 from test_waveform import write_table
@@ -90,8 +90,8 @@ def test_noise_terms():
     assert model.shot_integrate(2e-9) == pytest.approx(math.sqrt(1.2 * model.CHARGE * 2e-9 / 36e-6))
     assert model.kt_over_c(HAND) == pytest.approx(math.sqrt(model.BOLTZMANN * 300 / 1e-12))
     budget = model.noise_budget(HAND, 2e-9)
-    parts = [value for name, value in budget.items() if name != "total"]
-    assert budget["total"] == pytest.approx(math.sqrt(sum(value**2 for value in parts)))
+    parts = [value for name, value in budget.items() if name != "total_estimate"]
+    assert budget["total_estimate"] == pytest.approx(math.sqrt(sum(value**2 for value in parts)))
 
 
 def test_slope_of_a_random_walk_has_six_fifths_the_variance():
