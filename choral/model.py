@@ -36,7 +36,7 @@ class Parameters:
     droop: float                # rate of G while it holds, V/s
     drain_move: float           # M1's drain from the end of memorize to integrate, V
     output_conductance: float   # M1 at its drain, S
-    j_conductance: float        # J against X (J falls as X rises), S
+    j_conductance: float        # fall of J against the rise of X, S
     gate_noise: float           # rms on G while the switch is on, V (estimate from .noise)
     temperature: float = 300.15  # K
 

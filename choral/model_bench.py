@@ -202,14 +202,27 @@ def sample_step(table):
             - measure.value_at(time, gate, FRAME.sample_start - SETTLED))
 
 
+def slope_mean(time, signal, start, stop):
+    """Mean of a current as a least-squares slope of its integral sees it, with a parabolic weight."""
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 5:
+        raise BenchError(f"fewer than five samples in {start:g} to {stop:g} s")
+    time, signal = time[inside], signal[inside]
+    weight = (time - start) * (stop - time)
+    return float(np.trapezoid(signal * weight, time) / np.trapezoid(weight, time))
+
+
 def held_readings(table):
-    """From the held frame: each node from the end of memorize to integrate, and G's droop."""
+    """From the held frame: each node from the end of memorize to the slope window, and G's droop.
+
+    J rings for a few us after X jumps to VRST, so its move is the slope window's weighted mean.
+    """
     time = table["time"]
-    memorize, held = FRAME.sample_start - SETTLED, FRAME.integrate_start + SLOPE_GUARD[0]
+    memorize = FRAME.sample_start - SETTLED
     start, stop = FRAME.integrate_start + SLOPE_GUARD[0], FRAME.hold_start - SLOPE_GUARD[1]
 
-    def move(name, since=memorize):
-        return measure.value_at(time, table[name], held) - measure.value_at(time, table[name], since)
+    def move(name):
+        return slope_mean(time, table[name], start, stop) - measure.value_at(time, table[name], memorize)
 
     return {
         "sample_step": sample_step(table),
@@ -403,7 +416,9 @@ def collect(options):
         corners[name] = {"parameters": result["parameters"], "search_parameters": result["search_parameters"],
                          "code": int(result["figures"]["code"]),
                          "transistor_residual_pa": result["figures"]["transistor_residual_pa"]}
-    data = {"generated": f"python3 -m choral.model collect from {', '.join(options.results)}", "corners": corners}
+    data = {"generated": "python3 -m choral.model collect, from the model_result.json that "
+                         f"signoff sim signoff/choral.toml model --corner NAME writes, at {', '.join(corners)}",
+            "corners": corners}
     Path(options.out).write_text(json.dumps(data, indent=1) + "\n")
     return 0
 
