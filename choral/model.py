@@ -31,10 +31,10 @@ class Parameters:
     charge_switch: float        # onto G at the sample edge from MS alone, C
     charge_dummy: float         # onto G from the full-swing dummy DUMF, C
     charge_unit: float          # onto G from one trim unit, C
-    summing_move: float         # X from the end of memorize to integrate, V
+    summing_move: float         # X from the end of memorize to the slope window, V
     coupling: float             # move of G over the move of X at the connect edge
     droop: float                # rate of G while it holds, V/s
-    drain_move: float           # M1's drain from the end of memorize to integrate, V
+    drain_move: float           # M1's drain over the same span, V
     output_conductance: float   # M1 at its drain, S
     j_conductance: float        # fall of J against the rise of X, S
     gate_noise: float           # rms on G while the switch is on, V (estimate from .noise)
@@ -61,7 +61,7 @@ def transconductance(p, ambient):
 
 
 def summing_move(p, ambient):
-    """X moves from G's memorize level up to VRST; G sits lower by n Ut ln(I) at less current."""
+    """X moves from G's memorize level up to VRST, and G sits n Ut ln(I / I(2 nA)) lower at less current."""
     return p.summing_move - p.slope_voltage * math.log(memorized(p, ambient) / memorized(p, AMBIENT))
 
 

@@ -402,6 +402,7 @@ def bench():
 CORNERS = ("tt", "ss", "ff")
 RECORD_AMBIENTS = (0.5e-9, 0.75e-9, 1e-9, 1.5e-9, 2e-9, 3e-9, 4e-9, 5e-9, 7e-9, 10e-9)
 RECORD_INTEGRATES = (8, 16, 24, 40, 64, 96, 128, 192, 255)
+RECORD_FRAMES = (1, 2, 4, 8, 16, 32)
 TRANSISTOR_AMBIENTS = (1e-9, 2e-9, 3e-9, 5e-9)
 MISMATCH_SHARE = 0.1664e-2  # sigma of the residual at 2 nA at the trimmed code, mismatch row at tt
 MISMATCH_SAMPLES = 10000
@@ -499,10 +500,11 @@ def records(options):
     for name, (_, search_p, _) in corners.items():
         budget = noise_budget(search_p, AMBIENT)
         residuals = {code: residual(search_p, AMBIENT, code) for code in range(trim.TOP_CODE + 1)}
-        frames, table = frames_needed(residuals, budget["total_estimate"])
+        frames, _ = frames_needed(residuals, budget["total_estimate"])
         rows += [[name, term, value * 1e12, "", ""] for term, value in budget.items()]
-        rows += [[name, "trim_off", "", count, 100 * share] for count, share in table.items()]
-        rows.append([name, "trim_frames", "", frames, 100 * table[frames]])
+        rows += [[name, "trim_off", "", count, 100 * model.off_probability(residuals, budget["total_estimate"], count)]
+                 for count in RECORD_FRAMES]
+        rows.append([name, "trim_frames", "", frames, ""])
     write_record(out / "model_noise.csv", source, ["corner", "item", "pa_rms", "frames", "off_pct"], rows)
 
     plot_efficiency(corners, transistor_points(options.values), Path(options.plots) / "model_efficiency.png")
@@ -531,7 +533,7 @@ def plot_efficiency(corners, points, path):
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     if not points:
-        axes.set_title("model only: no sign-off values found", fontsize=8)
+        axes.set_title("transistor points left out: no sign-off values.csv", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=120)
     pyplot.close(figure)

@@ -52,6 +52,9 @@ Every term is taken from the end of memorize to the integration window.
      - :math:`-g_J \Delta V_X`
      - J changes when X moves to VRST
 
+The precharge level is taken as VRST. Precharge stops short of it (G reaches about 0.9 V at tt),
+but any start a few hundred mV above the final level gives the same settling term.
+
 X moves less at a higher ambient, because G sits higher:
 :math:`\Delta V_X(I_A) = \Delta V_X(2\,\text{nA}) - nU_T \ln\left(I_M / I_M(2\,\text{nA})\right)`.
 Efficiency is :math:`100 - 100\,|r| / I_A`. The trim search is ``choral.trim.search`` itself, run
@@ -75,8 +78,9 @@ otherwise the one in ``spice/column_short.spice``.
      - a frame from power-down at code 0, with RST kept on through integrate so that X sits at
        VRST
      - :math:`Q_S + Q_F` (step of G over the sample edge), :math:`k_X` (step over the connect
-       edge against X's move), :math:`\dot V_G` (slope over the window), :math:`\Delta V_X`,
-       :math:`A_C` (from the drain's move), :math:`g_J` (from J's move), :math:`J`
+       edge against X's move), :math:`\dot V_G` (slope over the window), :math:`J`, and the moves
+       of X, M1's drain and J from the end of memorize to the slope window, which give
+       :math:`\Delta V_X`, :math:`A_C` and :math:`g_J`
    * - full
      - the same frame to the end of sample at code 15
      - :math:`Q_U`, a fifteenth of the step's change from code 0
@@ -92,6 +96,12 @@ Charges are the steps of G times :math:`C_G`, which is G with X while the switch
 charges are apparent ones. The model only uses them divided by the same :math:`C_G`. Keeping RST
 on in the hold deck matters: in a real frame at code 0, X ramps by about 20 mV over the
 integration and couples 12 uV onto G, which hides the droop.
+
+A move is read as the mean over the slope window, weighted as a least-squares slope of the
+integral weights it (a parabola that is zero at both ends of the window). J rings for a few us
+after X jumps to VRST at connect. At ff it is 28 pA high 1 us into integrate, 5 pA at 3 us and
+settled by 10 us, so a reading taken at the window's start made the J term +5.4 pA where the
+weighted mean gives +0.1 pA.
 
 The unit is taken over the whole range, not from code 1. On the extracted tile at tt the
 one-unit segment moves G by 0.263 mV and the eight-unit group by 1.96 mV (0.246 mV a unit), so a

@@ -147,6 +147,17 @@ def test_off_probability_falls_with_frames():
 
 # BENCH READINGS
 
+def test_slope_mean_is_what_a_slope_of_the_integral_reads():
+    time = np.linspace(0.0, 1.0, 4001)
+    current = 1.0 + 5.0 * np.exp(-time / 0.02) + 0.3 * np.sin(7 * time)
+    integral = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time))])
+    assert model_bench.slope_mean(time, current, 0.0, 1.0) == pytest.approx(
+        measure.slope(time, integral, 0.0, 1.0), rel=1e-4)
+    # a ring in the first 5% of the window counts for under 1% of its height
+    ring = (time < 0.05).astype(float)
+    assert model_bench.slope_mean(time, ring, 0.0, 1.0) == pytest.approx(0.00725, rel=0.02)
+
+
 FRAME = Frame()
 
 
