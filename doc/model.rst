@@ -110,7 +110,70 @@ unit from code 1 put the model 16 pA off at code 4 (scratch decks).
 Parameters
 ----------
 
-PARAMETERS_TABLE
+Each corner's parameters at its own supply and temperature, from the runs of
+``signoff sim signoff/choral.toml model --corner tt`` (and ``ss``, ``ff``) on this revision of the
+bench, extracted tile with the column blocks from their schematics. The same decks at 1.8 V, 27 C
+give the parameters that the model's own search and the noise figures use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - J at the end of memorize
+     - 4.929 nA
+     - 4.783 nA
+     - 5.283 nA
+   * - g_m at J + 2 nA
+     - 162.5 nS
+     - 172.5 nS
+     - 151.0 nS
+   * - C_G (G with X, switch on)
+     - 1.120 pF
+     - 1.148 pF
+     - 1.071 pF
+   * - Q_S, MS alone
+     - -1.770 fC
+     - -1.863 fC
+     - -1.620 fC
+   * - Q_F, DUMF
+     - 0.313 fC
+     - 0.332 fC
+     - 0.282 fC
+   * - Q_U, one trim unit
+     - 0.272 fC
+     - 0.297 fC
+     - 0.238 fC
+   * - ΔV_X, X from memorize to VRST
+     - 518 mV
+     - 419 mV
+     - 670 mV
+   * - k_X, G over X at connect
+     - 663 ppm
+     - 655 ppm
+     - 682 ppm
+   * - Droop of G
+     - -0.33 V/s
+     - -0.32 V/s
+     - -3.13 V/s
+   * - Move of M1's drain
+     - 4.77 mV
+     - 4.08 mV
+     - 6.09 mV
+   * - g_ds of M1
+     - 1.43 nS
+     - 1.57 nS
+     - 1.30 nS
+   * - g_J
+     - 1.6 pS
+     - 4.0 pS
+     - -0.1 pS
+   * - v_G, noise on G (estimate from .noise)
+     - 103 uV rms
+     - 98 uV rms
+     - 112 uV rms
 
 Agreement with transistors
 --------------------------
@@ -121,7 +184,70 @@ corner's own supply and temperature (scaled by a 2 nA beam after a dark memorize
 model's residual at the same code with it. The model's own code comes from its search on the
 parameters at 1.8 V, 27 C, for which the bench runs the block decks a second time at ss and ff.
 
-AGREEMENT_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Transistors' code (search at 1.8 V, 27 C)
+     - 4
+     - 4
+     - 4
+   * - Model's code (search at 1.8 V, 27 C)
+     - 4
+     - 4
+     - 4
+   * - Model's code at the corner
+     - 4
+     - 4
+     - 4
+   * - Transistors' residual at 2 nA at that code
+     - -4.6 pA
+     - 3.6 pA
+     - -8.2 pA
+   * - Model's residual at 2 nA at that code
+     - -10.1 pA
+     - -3.5 pA
+     - -14.2 pA
+   * - ``agreement_pa``, at most 20 pA by the specification
+     - 5.47 pA
+     - 7.10 pA
+     - 6.00 pA
+   * - Model's step between codes
+     - 39.5 pA
+     - 44.6 pA
+     - 33.6 pA
+   * - Settling term
+     - -1.1 pA
+     - -0.8 pA
+     - -1.5 pA
+   * - Injection term
+     - 53.5 pA
+     - 51.6 pA
+     - 54.2 pA
+   * - Coupling term
+     - -55.9 pA
+     - -47.3 pA
+     - -69.0 pA
+   * - Leakage term
+     - 1.1 pA
+     - 1.2 pA
+     - 10.0 pA
+   * - Drain term
+     - -6.8 pA
+     - -6.4 pA
+     - -7.9 pA
+   * - J term
+     - -0.8 pA
+     - -1.7 pA
+     - 0.1 pA
+
+The model sits 5 to 7 pA below the transistors at every corner, which no term explains. It is
+about the same at 0 C and at 70 C, so it is not a leakage that grows with temperature. The terms
+at the trimmed code are small against the two that cancel (injection and coupling, about 50 pA
+each), so a few percent of error in :math:`g_m` or :math:`C_G` moves the sum by little.
 
 Noise
 -----
@@ -146,7 +272,35 @@ random walk.
    * - Channel noise of M1 and J over the integration, taken as shot noise
      - :math:`\sqrt{\tfrac{6}{5}\,q(I_M + J)/T_W}`
 
-NOISE_TABLE
+The figures are at 1.8 V, 27 C on each process, where the tester decides.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term, rms at 2 nA
+     - tt
+     - ss
+     - ff
+   * - Sampled noise on G (estimate from .noise)
+     - 16.8 pA
+     - 16.7 pA
+     - 16.9 pA
+   * - Photocurrent shot noise, memorize
+     - 4.8 pA
+     - 4.8 pA
+     - 4.9 pA
+   * - Photocurrent shot noise, integrate
+     - 3.3 pA
+     - 3.3 pA
+     - 3.3 pA
+   * - Channel noise of M1 and J, integrate (estimate)
+     - 8.0 pA
+     - 7.9 pA
+     - 8.0 pA
+   * - Total, one frame (estimate)
+     - 19.5 pA
+     - 19.3 pA
+     - 19.6 pA
 
 Trim decisions under noise (DR14)
 ---------------------------------
@@ -156,7 +310,47 @@ noise divided by :math:`\sqrt N`. We run the search 20000 times on the model's r
 27 C with that noise (seed 1) and count the searches that end on another code than the noiseless
 search. The procedure must make this rarer than 1%, and N is the smallest power of two that does.
 
-DR14_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Off the noiseless code
+     - tt
+     - ss
+     - ff
+   * - 1 frames
+     - 24.91%
+     - 24.88%
+     - 31.34%
+   * - 2 frames
+     - 16.34%
+     - 16.41%
+     - 24.84%
+   * - 4 frames
+     - 7.87%
+     - 8.00%
+     - 16.97%
+   * - 8 frames
+     - 2.33%
+     - 2.38%
+     - 8.62%
+   * - 16 frames
+     - 0.27%
+     - 0.27%
+     - 2.70%
+   * - 32 frames
+     - 0.01%
+     - 0.01%
+     - 0.32%
+   * - Fewest frames under 1%
+     - 16
+     - 16
+     - 32
+
+The procedure averages 32 frames for each decision, which ff needs (0.32% off). At ff the two
+final codes are nearer to equally far from zero (+26 and -13 pA on the model at 1.8 V, 27 C,
+against +29 and -10 pA at tt), so the last choice there needs more frames. With one frame a search ends off in a quarter to a third
+of the parts. A search that ends off is one step away, which costs at most one step (34 to 45 pA)
+of residual.
 
 Records
 -------
@@ -179,9 +373,62 @@ ff (the runs named above). Each table's first line names its generator.
    * - ``doc/records/model_noise.csv``
      - the noise terms and the off probability against N
 
-RECORDS_NOTES
+The model's efficiency at the transistors' code stays within 0.75 points of the transistors'
+figures in the datasheet's suppression and trim table (trim bench, shown in parentheses).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Efficiency, model (transistors)
+     - tt
+     - ss
+     - ff
+   * - 1 nA, 40 cycles
+     - 98.71 (99.40)%
+     - 99.32 (99.81)%
+     - 98.31 (99.05)%
+   * - 2 nA, 40 cycles
+     - 99.50 (99.77)%
+     - 99.83 (99.82)%
+     - 99.29 (99.59)%
+   * - 3 nA, 40 cycles
+     - 99.71 (99.85)%
+     - 99.96 (99.85)%
+     - 99.56 (99.72)%
+   * - 5 nA, 40 cycles
+     - 99.86 (99.89)%
+     - 99.95 (99.89)%
+     - 99.76 (99.79)%
+   * - 1 nA, 255 cycles
+     - 99.21 (99.96)%
+     - 99.82 (99.31)%
+     - 97.31 (96.56)%
+
+At 0.5 nA the model gives 96.9% (tt), 98.1% (ss) and 96.1% (ff), where the settling term grows
+(memorize is slower at less current). At ff the droop of G (3.1 V/s) makes the residual at 1 nA
+climb from -17 pA over 40 cycles to +27 pA over 255.
+
+For the spread of trimmed codes we take the mismatch row's sigma, 0.166% of 2 nA (3.3 pA, 30
+samples at tt), as an offset of the residual at every code, and search 10000 offsets (seed 1) on
+the model at 1.8 V, 27 C. The code stays at 4 in 99.8% (tt), 99.9% (ss) and 98.2% (ff) of them,
+and moves to 3 in the rest.
+
+The plot's transistor points are read from ``build/signoff/choral/spec/values.csv`` (2 nA, from
+the trim residual row) and the trim bench's ``trim_result.json`` beside it (1, 3 and 5 nA) where a
+sign-off run has left them. The committed plot was drawn without a sign-off run in the tree, so
+it has the model's lines alone.
 
 .. image:: plots/model_efficiency.png
+
+Planted fault
+-------------
+
+``tests/faults/trim_bit_label.patch`` labels the input of the bit-2 trim inverter in the phase
+driver TRIM3 in place of TRIM2, so the four-unit segments follow bit 3. The model still measures a
+fifteenth of the whole range as its unit and assumes binary weights. On a patched copy,
+``signoff sim signoff/choral.toml model --corner tt`` gave code 7 on transistors (3 units) with a
+residual of +29.1 pA, which the trim rows accept (1.5% against 2%), while the model at code 7
+gives -123.4 pA, so ``agreement_pa`` was 152.6 pA. The fault reruns the model row at every corner.
 
 Limits of the model
 -------------------
