@@ -237,7 +237,7 @@ def held_readings(table):
 
 
 def admittance(folder, name, columns):
-    """Rows of an AC table by frequency; a missing or garbled table fails."""
+    """An AC table from the rest deck; a missing or garbled one fails."""
     try:
         table = read(Path(folder) / name, ["frequency"] + columns)
     except WaveformError as error:

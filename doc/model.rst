@@ -427,8 +427,9 @@ Planted fault
 driver TRIM3 in place of TRIM2, so the four-unit segments follow bit 3. The model still measures a
 fifteenth of the whole range as its unit and assumes binary weights. On a patched copy,
 ``signoff sim signoff/choral.toml model --corner tt`` gave code 7 on transistors (3 units) with a
-residual of +29.1 pA, which the trim rows accept (1.5% against 2%), while the model at code 7
-gives -123.4 pA, so ``agreement_pa`` was 152.6 pA. The fault reruns the model row at every corner.
+residual of +29.1 pA, which the trim residual row accepts (1.5% against 2%), while the model at
+code 7 gives -128.2 pA, so ``agreement_pa`` was 157.3 pA against 5.5 pA without the fault. The
+fault reruns the model row at every corner, about 25 minutes of CPU at the three corners.
 
 Limits of the model
 -------------------
