@@ -215,7 +215,8 @@ def timing(table, vdd):
     for name, value in cycles.items():
         if abs(value - expected[name]) > 0.1:
             raise measure.MeasureError(f"{name} is {value:.3f} in the simulated frame, not {expected[name]}")
-    cycles["valid_ends_with_busy"] = int(abs(valid_off - busy_off) < 0.1 * CLOCK)
+    if abs(valid_off - busy_off) > 0.1 * CLOCK:
+        raise measure.MeasureError(f"VALID falls at {valid_off:g} s and BUSY at {busy_off:g} s")
     return cycles
 
 

@@ -244,7 +244,7 @@ def trim_corner(folder, header, netlist):
     header = Path(header)
     search_header = Path(folder) / "search_header.spice"
     search_header.write_text(at_search_conditions(header.read_text()))
-    same = search_header.read_text() == header.read_text()
+    same = search_header.read_text().strip() == header.read_text().strip()
     with ThreadPoolExecutor(max_workers=2) as pool:
         searched = pool.submit(search_code, folder, "search", search_header, netlist)
         at_corner = None if same else pool.submit(search_code, folder, "corner_search", header, netlist)

@@ -3,18 +3,20 @@ CHORAL column slice datasheet
 
 CHORAL is one column of a light-section range-finder sensor on SKY130: 64 current-mode pixels on
 one column bus, the column bias, the column load, a sample-and-hold with a two-stage Miller buffer,
-and the phase drivers of the selected row. A pixel memorizes its ambient photocurrent in an nfet
-switched-current memory while the sheet beam is off and sinks it again while the beam is on, so
-only the beam's charge is integrated. The pixels are drawn as 2x2 tiles that span this column and
-its neighbour; the column is 32 tiles, and the neighbour's 64 pixels sit idle on their own column
-lines in every bench.
+the phase drivers of the selected row and the frame sequencer. A pixel memorizes its ambient
+photocurrent in an nfet switched-current memory while the sheet beam is off and sinks it again while
+the beam is on, so only the beam's charge is integrated. The pixels are drawn as 2x2 tiles that span
+this column and its neighbour; the column is 32 tiles, and the neighbour's 64 pixels sit idle on
+their own column lines in every bench.
 
-Every pixel in every figure below is the extracted tile (Magic, capacitance only), and the column
-blocks are simulated from their schematics with their junction areas. "Bench X" means the bench X
-of ``signoff run signoff/choral.toml`` (or ``signoff/tile.toml`` for the tile) in the run of
-``.ci/run`` from a fresh clone on 2026-12-22 that the README's results come from, at the corner
-given. "Trimmed" means at the code that the trim search found at 1.8 V, 27 C on that corner's
-process. Nothing here comes from the error model, which is not built yet.
+Every pixel in every transistor figure below is the extracted tile (Magic, capacitance only), and
+the column blocks are simulated from their schematics with their junction areas. The sequencer is
+its RTL, compiled by Icarus, in ngspice's d_cosim in the frame bench, and its routed layout in the
+flow bench. "Bench X" means the bench X of ``signoff run signoff/choral.toml`` (or
+``signoff/tile.toml`` for the tile) in the run of ``.ci/run`` from a fresh clone that the README's
+results come from, at the corner given. "Trimmed" means at the code that the trim search found at
+1.8 V, 27 C on that corner's process. Figures of the error model say so, and its noise figures are
+estimates from ``.noise``.
 
 Operating conditions
 --------------------
@@ -51,33 +53,54 @@ Column slice ports
    * - VDDA, VSSA
      - supply
      - analog supply, 1.62 to 1.98 V
-   * - IREF
+   * - VDDD, VSSD
+     - supply
+     - sequencer supply, at the level of VDDA
+   * - CLK, RST_N
      - in
-     - 1 uA reference sunk by the column bias; opened and pulled to VDDA in power-down
-   * - PD
+     - 1 MHz clock; asynchronous reset, active low (its release is synchronised by two flops)
+   * - START
      - in
-     - power-down, active high
-   * - PH_RST, PH_SUB, PH_SAMP, PH_SELJ, PH_SEL, PH_SH
+     - frame request, sampled on the rising clock edge and taken only when BUSY is low
+   * - MEM_COUNT[7:0], INT_COUNT[7:0]
      - in
-     - phase inputs from the sequencer (logic levels)
+     - memorize and integrate lengths in clock cycles, latched at the accepted START (0 is taken as 1)
    * - TRIM[3:0]
      - in
      - trim code of the dummy switch
+   * - IREF
+     - in
+     - 1 uA reference sunk by the column bias; opened and pulled to VDDA in power-down
    * - X0 to X63
      - in
      - photodiode anodes (summing nodes) of rows 0 to 63 of this column
    * - XN0 to XN63
      - in
      - photodiode anodes of the neighbour column's pixels in the same tiles (idle here)
+   * - BEAM
+     - out
+     - beam strobe, high while the beam may be on (the integrate phase)
+   * - BUSY
+     - out
+     - high from the accepted START to the end of read
+   * - VALID
+     - out
+     - high only during read, while OUT presents the held sample
    * - OUT
      - out
      - buffered held sample, into 1 pF
 
+Inside the slice, the sequencer drives the phase driver's PD and phase inputs (PH_RST, PH_SUB,
+PH_SAMP, PH_SELJ, PH_SEL, PH_SH) from registers, so each input sees one clean edge a change.
+
 Frame
 -----
 
-Every frame starts from power-down and runs at 1 MHz. The column's operating point in power-down
-stands for an idle of any length, and every bench that memorizes starts from it.
+Every frame starts from power-down and runs at 1 MHz. The sequencer (``rtl/sequencer.sv``) leaves
+the idle, powered-down row at the clock edge that takes START, and returns to it after read, so two
+frames are at least one idle cycle apart. A START while BUSY is high is ignored. The column's
+operating point in power-down stands for an idle of any length, and every bench that memorizes
+starts from it.
 
 .. list-table::
    :header-rows: 1
@@ -85,10 +108,13 @@ stands for an idle of any length, and every bench that memorizes starts from it.
    * - Phase
      - Cycles
      - What happens
+   * - idle
+     - until START
+     - PD, RST and SUB high; BUSY and VALID low
    * - wake
      - 6
-     - PD falls; the bias lines leave their power-down rails. VRST must be up before precharge,
-       which takes 5.9 to 6.6 us with the full column's 127 idle pixels on it
+     - PD falls and BUSY rises; the bias lines leave their power-down rails. VRST must be up
+       before precharge, which takes 5.9 to 6.6 us with the full column's 127 idle pixels on it
    * - precharge
      - 2
      - SAMP and SELJ rise; RST and SUB hold X and the memory gate near VRST
@@ -103,19 +129,30 @@ stands for an idle of any length, and every bench that memorizes starts from it.
      - X joins INT while RST still holds both at VRST
    * - integrate
      - INT_COUNT (40 in the benches)
-     - RST opens with the beam strobe; SEL and SH are on
+     - RST opens and BEAM rises; SEL and SH are on
    * - hold
      - 3
      - SUB opens; SH falls after one cycle
    * - read
      - 8
-     - the buffer drives the held sample; then the column powers down
+     - VALID is high and the buffer drives the held sample; then BUSY falls and the column
+       powers down
 
 The phase driver raises DUMF, and DUM[k] where TRIM[k] is set, from sample to the end of hold, and
 holds them low in power-down, wake, precharge, memorize and read. SAMP and DUMF swing to VSAMP,
 which the phase driver holds one switch Vgs above a replica of the memory gate, so the charge that
 either one moves does not follow the supply. DUM[k] swing to VTRIM. The benches' timing is
 generated from ``choral/phases.py``.
+
+Sign-off results
+----------------
+
+Every row of the specification with its worst figure over the corners it is judged at. "Met on
+the schematic" is the sign-off's wording for a configuration of kind models: here the pixels are
+the extracted tile and the column blocks their schematics.
+
+.. results:begin
+.. results:end
 
 Main function
 -------------

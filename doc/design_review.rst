@@ -88,7 +88,7 @@ Review of the first column
 
 The first transistor-level column was reviewed once it passed at typical. The cases below came
 from scratch decks run at one corner and from the project's own records. DR19 belongs to the
-sequencer and is taken up with it.
+sequencer and was mended with it.
 
 .. list-table::
    :header-rows: 1
@@ -154,9 +154,11 @@ sequencer and is taken up with it.
      - The trim search decides each bit on one noiseless frame, while the sampled kT/C noise on
        the memory gate is 12 to 18 pA rms against a 28 to 31 pA step (estimate from .noise).
      - major
-     - Not mended here: it needs the error and noise model, which states how many frames a
-       decision must average.
-     - ``model`` bench, not built (``signoff/pending``)
+     - The error model gives the noise of one frame at 2 nA (kT/C on the memory gate from
+       ``.noise`` and photocurrent shot noise, about 19.5 pA rms, an estimate) and the chance that
+       the search ends one code off: a quarter to a third of parts with one frame a decision, under
+       1% with 32 frames at every corner. The production trim averages 32 frames a decision.
+     - ``model`` bench at tt, ss and ff; ``make records`` (``doc/records/model_noise.csv``)
    * - DR15
      - The trim figures' scaling was untested: deleting the ambient scaling passed every test.
      - major
@@ -181,4 +183,13 @@ sequencer and is taken up with it.
      - The plots came from a hand-written PNG writer.
      - minor
      - matplotlib draws every plot.
-     - ``make frame``, ``make layout-plot``
+     - ``make frame``, ``make datasheet``, ``make records``
+   * - DR19
+     - BUSY does not say when OUT may be read: a converter that waits for BUSY to fall samples a
+       powered-down buffer, and a logic bench whose model follows the RTL passes either way.
+     - major
+     - VALID is high only during read and BUSY from the accepted START to the end of read. The
+       logic bench's reference model is written from the frame table, not from the RTL, and
+       checks VALID against the read window. The frame bench reads OUT while VALID is high and
+       fails unless VALID's eight cycles end with BUSY.
+     - ``logic`` bench; ``frame`` bench at tt, ss and ff

@@ -48,12 +48,12 @@ def test_signal_error_and_timing():
     assert figures["read_cycles"] == pytest.approx(8, abs=0.01)
     assert figures["busy_cycles"] == pytest.approx(121, abs=0.01)
     assert figures["samp_cycles"] == pytest.approx(62, abs=0.01)
-    assert figures["valid_ends_with_busy"] == 1
 
 
-def test_valid_that_ends_before_busy_is_shown():
+def test_valid_that_ends_before_busy_fails():
     early = frame_table(6000, valid=(VALID_ON - 1e-6, VALID_OFF - 1e-6))
-    assert frame.timing(early, VDD)["valid_ends_with_busy"] == 0
+    with pytest.raises(frame.measure.MeasureError):
+        frame.timing(early, VDD)
 
 
 def test_a_frame_off_the_table_fails():
