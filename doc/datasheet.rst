@@ -189,6 +189,54 @@ with ngspice's transient fallback ran for over 20 minutes.
 OUT, INT and X of row 63 in the three runs of the column bench (tt), drawn side by side: a 2 nA beam
 over 2 nA of ambient, a 2 nA beam after a dark memorize, and a 1 nA beam after a dark memorize.
 
+Sequencer
+---------
+
+The sequencer (``rtl/sequencer.sv``) is one state machine with an 8-bit down-counter, the counts
+latched at START and registered outputs. The logic bench compares it cycle by cycle with a
+reference model written from the frame table, and the flow bench takes it through Yosys and the
+stock OpenROAD flow on sky130_fd_sc_hd to a routed, filled block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Source
+   * - Outputs that differ from the reference model
+     - 0
+     - 0
+     - bench logic (Icarus)
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - bench logic
+   * - Frames compared in full, over counts including 0 and 255
+     - 25
+     - at least 4
+     - bench logic
+   * - Routing violations
+     - 0
+     - 0
+     - bench flow
+   * - Worst setup or hold slack, slow (ss, 1.60 V, -40 C)
+     - 0.64 ns (hold)
+     - at least 0
+     - bench flow, routed with its parasitics, 5% derate
+   * - Worst setup or hold slack, fast (ff, 1.95 V, -40 C)
+     - 0.16 ns (hold)
+     - at least 0
+     - bench flow
+   * - Supply current at 1.8 V, frames back to back
+     - 2.16 uA
+     - 3 uA (plan)
+     - bench flow, power report at tt with the activity it states
+
+The fast library stops at 1.95 V, 30 mV short of the supply's top, and the flow's 0.1 ns of hold
+margin covers it. The active current of the whole slice at tt is the column bench's analog
+current plus the sequencer's, 13.4 + 2.2 = 15.6 uA against the specification's 40 uA.
+
 Suppression and trim
 --------------------
 
@@ -243,6 +291,78 @@ corner) and mismatch (the same, tt). In scratch decks at a fixed code, the suppl
 the residual at 2 nA fell from +281 to -4.4 pA/V and its temperature coefficient from +1.01 to
 +0.21 pA/K at tt when SAMP and DUMF moved from VDD to VSAMP (schematic, before the tile was
 extracted).
+
+At the six crossings of ``doc/crossings.rst`` (skew processes at 1.62 V and both temperature ends,
+fast and hot at low supply, slow with low R and C) the search finds code 4 everywhere, the residual
+at 2 nA is at most 0.56% (fs, 1.62 V, 70 C) and efficiency over 40 cycles is at least 99.14%. Over
+255 cycles at 1 nA it is 94.60% at fs, 1.62 V, 70 C, below the specification's 95% (see open items),
+95.35% at ff, 1.62 V, 70 C and 95.65% at sf, 1.62 V, 70 C.
+
+.. image:: plots/trim_codes.png
+
+The code that the search finds at 1.8 V, 27 C on each corner's and each crossing's process (the
+trim bench at tt, ss and ff, and ``doc/crossings.rst``). Codes 0 and 15 would leave no margin.
+
+Error and noise model
+---------------------
+
+The model (``choral/model.py``, notes in ``doc/model.rst``) writes the residual as the sum of the
+memory's settling, the charge injected at the sample edge less the dummy's, the coupling of X's
+step at connect, the gate's droop, and the moves of M1's drain and of J. The model bench takes its
+parameters from four short block decks at the corner and compares its residual at 2 nA with the
+transistors' at the code that the transistors' own search found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Transistors' residual at 2 nA, trimmed
+     - -4.6 pA
+     - 3.6 pA
+     - -8.2 pA
+     -
+   * - Model's residual at the same code
+     - -10.1 pA
+     - -3.5 pA
+     - -14.2 pA
+     -
+   * - Agreement
+     - 5.5 pA
+     - 7.1 pA
+     - 6.0 pA
+     - at most 20 pA
+   * - Noise of one frame at 2 nA, kT/C on G and photocurrent shot noise (estimate from .noise)
+     - 19.5 pA rms
+     - 19.3 pA rms
+     - 19.6 pA rms
+     -
+   * - Search ends one code off, one frame a decision (model)
+     - 24.9%
+     - 24.9%
+     - 31.3%
+     -
+   * - Search ends one code off, 32 frames a decision (model)
+     - 0.005%
+     - 0.005%
+     - 0.32%
+     -
+
+Source: bench model at each corner. The production trim therefore averages 32 frames for each of
+its decisions (DR14). The sampled noise on the memory gate is 98 to 112 uV rms from ``.noise``
+with the switch on, an estimate because ngspice has no periodic noise analysis and its devices are
+silent in transient. The records too long for CI come from the model with each corner's
+parameters (``make records``, ``doc/records/``): efficiency from 0.5 to 10 nA, efficiency against
+INT_COUNT, and the spread of trimmed codes over mismatch (code 4 in 98 to 99.9% of parts, the
+rest at code 3).
+
+.. image:: plots/model_efficiency.png
+
+Efficiency after trim against ambient at each corner: model lines, and the trim bench's transistor
+points at 1, 2, 3 and 5 nA.
 
 Memory, wake-up and bias
 ------------------------
@@ -311,6 +431,10 @@ Memory, wake-up and bias
      - 78.0 deg
      - at least 55 deg
 
+.. image:: plots/buffer_loop.png
+
+Loop gain of the buffer's follower into 1 pF with the held sample at 0.5 V (bench buffer, tt).
+
 Sources: benches memorize, wake, buffer and vrst at each corner. The memory gate's droop at ff,
 70 C is its leakage (about 3.5 pA on 1.1 pF); the trim bench's 255-cycle frame at 1 nA carries it
 (96.56% at ff).
@@ -340,9 +464,8 @@ Swing at ss
      - 0.76%
      - at most 5%
 
-Source: bench swing at ss (1.62 V, 0 C). The record of the crossings, ``doc/crossings.rst``, is
-of the schematic column before this revision and has not been made again (see
-``signoff/pending``).
+Source: bench swing at ss (1.62 V, 0 C). At the six crossings of ``doc/crossings.rst`` the
+least margin is 153 mV (fs, 1.62 V, 0 C).
 
 Power-down
 ----------
@@ -383,11 +506,13 @@ tile on the extracted tile.
 
 .. image:: plots/pixel_tile.png
 
-Not yet characterized
----------------------
+Open items
+----------
 
-- Noise: photocurrent shot noise and the sampled kT/C on the memory gate belong to the error model,
-  which is not built, and so does the chance that the trim search ends one code off (DR14).
-- The sequencer, and a whole frame with the sequencer in the loop.
-- ``doc/tolerance.rst`` records the tolerance study of the schematic column before this revision;
-  it has not been rerun on the extracted tile.
+- After trim, efficiency at 1 nA over a 255-cycle integration misses the specification's 95% at
+  one crossing outside the signed-off corners: 94.60% at fs, 1.62 V, 70 C (``make crossings``,
+  ``doc/crossings.rst``). The memory gate's junction leakage at 70 C is the cause. It is listed in
+  ``signoff/pending``.
+- The sequencer's routed layout is timed and routed without violations, but it is not checked for
+  DRC or LVS here, and a Magic DRC of the flow's GDS flagged 55 ``licon.8a`` slivers that KLayout's
+  deck does not; the layout is not used by any bench.

@@ -4,7 +4,8 @@ CHORAL is a column slice of a light-section range-finder sensor on SKY130. Each 
 ambient photocurrent in an nfet switched-current memory while the sheet beam is off, and sinks the
 same current again while the beam is on, so only the beam's charge reaches the integration node.
 The slice holds 64 pixels on one column bus, the column bias, the column load, a sample-and-hold
-and a two-stage Miller buffer, with the phase drivers of the selected row. The pixels are drawn as
+and a two-stage Miller buffer, with the phase drivers of the selected row and the frame sequencer
+(SystemVerilog, hardened with the stock OpenROAD flow on sky130_fd_sc_hd). The pixels are drawn as
 2x2 tiles that span this column and its neighbour, so the column is 32 tiles, and the neighbour's
 64 pixels stay idle on their own column lines in every bench.
 
@@ -28,9 +29,11 @@ TRIM[3:0], PD      |  VSAMP (SAMP, DUMF high level)                            |
                                              buffer (two-stage Miller) --> OUT, 1 pF
 ```
 
-Every frame starts from power-down: wake (6 cycles), precharge (2), memorize (MEM_COUNT), sample
-(1), connect (1), integrate (INT_COUNT), hold (3) and read (8), at 1 MHz. The datasheet
-(`doc/datasheet.rst`) gives the phases, ports and every figure.
+Every frame starts from power-down: on START the sequencer runs wake (6 cycles), precharge (2),
+memorize (MEM_COUNT), sample (1), connect (1), integrate (INT_COUNT, with the beam strobe BEAM),
+hold (3) and read (8, with VALID), at 1 MHz, and powers the column down again. The datasheet
+(`doc/datasheet.rst`) gives the phases, ports and every figure, and `doc/model.rst` the error and
+noise model.
 
 ## Results
 
@@ -76,16 +79,18 @@ every figure at every corner, and the design review (`doc/design_review.rst`) th
 shaped the design. `doc/crossings.rst` and `doc/tolerance.rst` are records of the schematic
 column before this revision; neither has been made again yet (`signoff/pending`).
 
-![Three frames of the full column at tt](doc/plots/column_frame.png)
+![A whole frame with the sequencer in the loop at tt](doc/plots/frame.png)
 
-OUT, INT and X of the selected row in the three runs of the column bench (extracted tile, tt),
-each from power-down: a 2 nA beam over 2 nA of memorized ambient, a 2 nA beam after a dark
-memorize, and a 1 nA beam after a dark memorize.
+The frame bench's frame with a 2 nA beam after a dark memorize (extracted tile, tt): OUT and INT of
+the selected row above, the sequencer's outputs below. The sequencer runs in ngspice's d_cosim and
+drives the phase driver through bridges with 1 ns edges and 1 kohm.
 
 ## Tools
 
-The project needs xschem, Magic, netgen, KLayout, ngspice (45), GNU make, Python 3.11 with numpy,
-scipy, pytest and matplotlib, the SKY130 PDK (sky130A) under `$PDK_ROOT`, and the sign-off command
+The project needs xschem, Magic, netgen, KLayout, ngspice (45, with d_cosim and Icarus's
+libvvp), Icarus Verilog (13), Yosys with `read_slang`, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, GNU make, Python 3.11 with numpy, scipy, pytest and matplotlib, the SKY130 PDK
+(sky130A, with sky130_fd_sc_hd) under `$PDK_ROOT`, and the sign-off command
 `signoff`, which judges the benches against the specification's limits and checks the drawn tile
 (KLayout and Magic DRC, netgen LVS, Magic extraction). The last line of `signoff run` is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is
@@ -93,9 +98,9 @@ listed, with its reason, in `signoff/pending`.
 
 ## Running
 
-Set-up and the main job, three frames of the full column at typical (a 2 nA beam over 2 nA of
-memorized ambient, a dark memorize, a half beam), printing its figures and drawing
-`doc/plots/column_frame.png`:
+Set-up and the main job, whole frames of the full column at typical with the sequencer in the
+loop (the trim search, then a 2 nA beam over 2 nA of memorized ambient, a dark memorize, a half
+beam), printing its figures and drawing `doc/plots/frame.png`:
 
     make frame
 
@@ -117,17 +122,22 @@ Records made outside CI, each written by its make target: `make trim` searches t
 1.8 V, 27 C on the tt, ss and ff processes and rewrites `spice/trim_codes.spice`, which the column
 and mismatch decks read. `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges (`doc/crossings.rst`), and `make tolerance` reruns the pixel benches at tt
-with simulator tolerances ten times tighter (`doc/tolerance.rst`).
+with simulator tolerances ten times tighter (`doc/tolerance.rst`). `make records` writes the
+model's records (`doc/records/`, efficiency from 0.5 to 10 nA, against INT_COUNT, the spread of
+trimmed codes over mismatch and the trim's decision noise) and `make datasheet` redraws the
+datasheet's plots from the last sign-off run.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | `xschem/` | leaf schematics and symbols, one block a file |
+| `rtl/` | the frame sequencer in SystemVerilog |
+| `flow/` | the sequencer's OpenROAD flow: configuration, constraints and the script that runs it |
 | `layout/` | Magic Tcl that draws the 2x2 pixel tile from the kit's device generators |
 | `spice/` | the full column (32 tiles) and the short column (one tile), generated by `choral/netlists.py`, and the trim record |
 | `benches/` | ngspice decks, one for each bench, and their shared sources |
-| `choral/` | measurement, the trim search, the frame timing and the plots |
+| `choral/` | measurement, the trim search, the frame timing, the error model, the command benches and the plots |
 | `signoff/` | the sign-off configurations (column and tile), the locked limits and the pending list |
-| `tests/` | pytest for the measurement code, with its inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review, failure notes and plots |
+| `tests/` | pytest for the measurement code, the sequencer's Icarus bench in `tests/logic/`, inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, model notes, design review, failure notes, records and plots |
