@@ -73,6 +73,7 @@ frame: setup netlist layout
 datasheet: setup layout
 	$(PYTHON) -m choral.column_frame --reuse --plot doc/plots/frame.png
 	$(PYTHON) -m choral.datasheet
+	$(PYTHON) -m choral.model records --parameters doc/records/model_parameters.json
 	$(PYTHON) -m choral.layout_plot build/layout/pixel_tile_flat.mag --out doc/plots/pixel_tile.png
 
 # RECORDS OUTSIDE CI
