@@ -10,7 +10,6 @@ The frames are a 2 nA beam over 2 nA of memorized ambient, a 2 nA beam after a d
 after a long idle does.
 """
 
-import argparse
 import os
 import re
 import subprocess
@@ -19,6 +18,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import measure
+from .command import bench_main, print_figures
 from .phases import EDGE, Frame, sources_text
 from .post import FIRST_READ_DELAY, HELD_READ_DELAY, operating_point_fell_back
 from .trim import SPICEINIT, failed
@@ -138,6 +138,14 @@ def figures(tables, frame=Frame()):
     }
 
 
+def side_by_side(simulate_frame, folder, code, *arguments):
+    """Tables of the three frames, each simulated in a run of its own, all at once."""
+    with ThreadPoolExecutor(max_workers=len(FRAMES)) as pool:
+        runs = {name: pool.submit(simulate_frame, folder, name, ambient, beam, code, *arguments)
+                for name, ambient, beam in FRAMES}
+        return {name: run.result() for name, run in runs.items()}
+
+
 def bench(_options):
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
@@ -149,26 +157,17 @@ def bench(_options):
         return 2
     try:
         code = recorded_code(corner)
-        with ThreadPoolExecutor(max_workers=len(FRAMES)) as pool:
-            runs = {name: pool.submit(simulate, folder, name, ambient, beam, code, header, netlist)
-                    for name, ambient, beam in FRAMES}
-            tables = {name: run.result() for name, run in runs.items()}
+        tables = side_by_side(simulate, folder, code, header, netlist)
         results = figures(tables)
     except (ColumnError, measure.MeasureError) as error:
         print(f"column bench: {error}", file=sys.stderr)
         return 1
-    print(f"code = {code}")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    print_figures({"code": code} | results)
     return 0
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("bench")
-    options = parser.parse_args(argv)
-    return bench(options)
+    return bench_main(__doc__, bench, argv)
 
 
 if __name__ == "__main__":

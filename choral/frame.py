@@ -13,17 +13,16 @@ swing) and a 1 nA beam after a dark memorize. The beam shines while BEAM is high
 the start of integration and again while VALID is high.
 """
 
-import argparse
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from . import measure
-from .column import FRAMES, INT, RELTOL, SELECTED, SUPPLY
+from .command import bench_main, print_figures
+from .column import FRAMES, INT, RELTOL, SELECTED, SUPPLY, side_by_side
 from .phases import CLOCK, CONNECT, HOLD, PRECHARGE, READ, SAMPLE, WAKE
 from .post import FIRST_READ_DELAY, HELD_READ_DELAY, operating_point_fell_back
 from .trim import SPICEINIT, TrimError, at_search_conditions, failed, search_code
@@ -252,26 +251,17 @@ def bench(_options):
         search_header = Path(folder) / "search_header.spice"
         search_header.write_text(at_search_conditions(Path(header).read_text()))
         code, _, _ = search_code(folder, "search", search_header, netlist)
-        with ThreadPoolExecutor(max_workers=len(FRAMES)) as pool:
-            runs = {name: pool.submit(simulate, folder, name, ambient, beam, code, header, netlist, vvp)
-                    for name, ambient, beam in FRAMES}
-            tables = {name: run.result() for name, run in runs.items()}
+        tables = side_by_side(simulate, folder, code, header, netlist, vvp)
         results = figures(tables, float(vdd))
     except (FrameError, TrimError, measure.MeasureError) as error:
         print(f"frame bench: {error}", file=sys.stderr)
         return 1
-    print(f"code = {code}")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    print_figures({"code": code} | results)
     return 0
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("bench")
-    options = parser.parse_args(argv)
-    return bench(options)
+    return bench_main(__doc__, bench, argv)
 
 
 if __name__ == "__main__":

@@ -5,12 +5,13 @@
         it in $SIGNOFF_DIR (build/logic by hand), keeps the log there and prints its figures
 """
 
-import argparse
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+from .command import bench_main
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "sequencer.sv", ROOT / "tests" / "logic" / "sequencer_model.sv",
@@ -95,11 +96,7 @@ def bench(_options):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("bench")
-    options = parser.parse_args(argv)
-    return bench(options)
+    return bench_main(__doc__, bench, argv)
 
 
 if __name__ == "__main__":
