@@ -10,11 +10,14 @@ The frames are a 2 nA beam over 2 nA of memorized ambient, a 2 nA beam after a d
 after a long idle does.
 """
 
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 from . import measure
@@ -35,6 +38,11 @@ INT = "v(xcolumn.xtile31.xpixel_10_int)"   # the selected pixel's INT on the ext
 SUPPLY = "i(vdda)"
 SAVED = [OUT, ANODE, INT, "v(xcolumn.col)", "v(xcolumn.hold)", SUPPLY]
 RELTOL = 1e-4
+# A full-column run holds about 2.8 GB (BSIM4 instances of 32 extracted tiles), and the column and
+# frame benches at three corners would start twelve of them at once, which a 24 GB machine cannot
+# hold. Every process that simulates the full column takes one of these slots first.
+FULL_COLUMN_SLOTS = 5
+SLOT_FOLDER = ROOT / "build" / "full_column_slots"
 
 
 class ColumnError(RuntimeError):
@@ -62,6 +70,8 @@ def deck_text(name, ambient, beam, code, header, netlist, frame=Frame()):
         # for this deck alone; abstol, vntol, chgtol and gmin stay as configured.
         "* reltol relaxed for the full column's operating point in power-down",
         f".option reltol={RELTOL:g}",
+        "* KLU: the same time points and held steps as Sparse 1.3 here, in half the time",
+        ".option klu",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'column.spice'}",
         f".include {ROOT / 'benches' / 'reference.inc'}",
@@ -92,18 +102,48 @@ def deck_text(name, ambient, beam, code, header, netlist, frame=Frame()):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, ambient, beam, code, header, netlist):
-    run_folder = Path(folder) / name
+@contextmanager
+def full_column_slot(slots=FULL_COLUMN_SLOTS, folder=None):
+    """Hold one of a few slots that every process simulating the full column shares."""
+    folder = Path(folder or SLOT_FOLDER)
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(slots):
+            handle = open(Path(folder) / f"slot{index}.lock", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(2)
+
+
+def run_full_column(run_folder, deck, error):
+    """Run one full-column deck in a slot of its own; any failure raises error."""
+    run_folder = Path(run_folder)
     run_folder.mkdir(parents=True, exist_ok=True)
-    (run_folder / "deck.sp").write_text(deck_text(name, ambient, beam, code, header, netlist))
+    (run_folder / "deck.sp").write_text(deck)
     (run_folder / ".spiceinit").write_text(SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_folder, capture_output=True, text=True)
+    with full_column_slot():
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_folder, capture_output=True, text=True)
     (run_folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    if result.returncode < 0:
+        raise error(f"ngspice was killed by signal {-result.returncode} on {run_folder / 'deck.sp'}")
     if result.returncode != 0 or failed(result.stdout + result.stderr):
-        raise ColumnError(f"ngspice failed on {run_folder / 'deck.sp'} (see ngspice.log)")
+        raise error(f"ngspice failed on {run_folder / 'deck.sp'} (see ngspice.log)")
     if operating_point_fell_back(result.stdout + result.stderr):
-        raise ColumnError(f"the operating point of {run_folder / 'deck.sp'} fell back to a transient one")
-    return read_frame(run_folder)
+        raise error(f"the operating point of {run_folder / 'deck.sp'} fell back to a transient one")
+
+
+def simulate(folder, name, ambient, beam, code, header, netlist):
+    run_full_column(Path(folder) / name, deck_text(name, ambient, beam, code, header, netlist), ColumnError)
+    return read_frame(Path(folder) / name)
 
 
 def read_frame(run_folder):

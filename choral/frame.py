@@ -22,10 +22,10 @@ import numpy as np
 
 from . import measure
 from .command import bench_main, print_figures
-from .column import FRAMES, INT, RELTOL, SELECTED, SUPPLY, side_by_side
+from .column import FRAMES, INT, RELTOL, SELECTED, SUPPLY, run_full_column, side_by_side
 from .phases import CLOCK, CONNECT, HOLD, PRECHARGE, READ, SAMPLE, WAKE
-from .post import FIRST_READ_DELAY, HELD_READ_DELAY, operating_point_fell_back
-from .trim import SPICEINIT, TrimError, at_search_conditions, failed, search_code
+from .post import FIRST_READ_DELAY, HELD_READ_DELAY
+from .trim import TrimError, at_search_conditions, search_code
 from .waveform import WaveformError, read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,6 +69,7 @@ def deck_text(name, ambient, beam, code, header, netlist, vvp):
         f".include {header}",
         "* reltol relaxed for the full column's operating point, as in the column bench",
         f".option reltol={RELTOL:g}",
+        ".option klu",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'column.spice'}",
         f".include {ROOT / 'benches' / 'reference.inc'}",
@@ -139,17 +140,8 @@ def compile_sequencer(folder):
 
 
 def simulate(folder, name, ambient, beam, code, header, netlist, vvp):
-    run_folder = Path(folder) / name
-    run_folder.mkdir(parents=True, exist_ok=True)
-    (run_folder / "deck.sp").write_text(deck_text(name, ambient, beam, code, header, netlist, vvp))
-    (run_folder / ".spiceinit").write_text(SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_folder, capture_output=True, text=True)
-    (run_folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or failed(result.stdout + result.stderr):
-        raise FrameError(f"ngspice failed on {run_folder / 'deck.sp'} (see ngspice.log)")
-    if operating_point_fell_back(result.stdout + result.stderr):
-        raise FrameError(f"the operating point of {run_folder / 'deck.sp'} fell back to a transient one")
-    return read_frame(run_folder)
+    run_full_column(Path(folder) / name, deck_text(name, ambient, beam, code, header, netlist, vvp), FrameError)
+    return read_frame(Path(folder) / name)
 
 
 def read_frame(run_folder):

@@ -187,3 +187,38 @@ Measurement
 - **d_cosim's outputs in the operating point.** d_cosim starts its outputs at 0, so ngspice takes
   the operating point with PD, RST and SUB low, not in the idle row. The frame bench holds RST_N
   low for the first 10 us, so the column spends them in power-down before START.
+- **Frame bench's time.** Each whole frame with the sequencer takes about 24 minutes on one core,
+  against 9.5 for the column bench's frame, because the clock's edges cut ngspice's steps: the
+  frame has three times as many time points. A clock from d_osc straight into d_cosim gave "time
+  reversal" errors from the Icarus shim when a step was rejected, and 50 ns clock edges saved only
+  8% of the points, so the clock stays a 5 ns pulse through the bridge.
+- **Model: a swept ambient in the rest deck.** Every point of a DC sweep needed gmin stepping
+  (about 20 s each). gm and C_G come from one AC run at the memorize operating point instead, and
+  the memory's output conductance from an AC source on VCN.
+- **Model: noise after AC.** After the AC runs ngspice had no plot named noise1. The rest deck
+  runs ``.noise`` first and reads its total from the log, with ``.option sparse`` because KLU
+  breaks ``.noise``.
+- **Model: the trim unit from code 1.** On the extracted tile the one-unit segment moves G by
+  0.263 mV and the eight-unit group by 0.246 mV a unit, so a unit taken from code 1 put the model
+  16 pA off at code 4. The unit is a fifteenth of the step at code 15.
+- **Model: droop hidden by X.** In a frame at code 0, X ramps about 20 mV over the integration and
+  couples 12 uV onto G, which flipped the sign of the droop. The hold deck keeps RST on through
+  integrate.
+- **Model: J rings after connect.** J is 28 pA high 1 us into integrate at ff. Read at the start of
+  the window it made the J term +5.4 pA instead of +0.1 pA; the bench weights the window as a
+  least-squares slope does.
+- **Model: first planted faults not caught.** DUM0 or DUM2 driven by TRIM1, and DUM1 by TRIM0, left
+  the transistors' search on a code whose units still matched the binary weights, so the model row
+  passed. The planted fault drives the four-unit segments from TRIM3.
+- **Icarus 13 and array parameters.** Icarus refuses packed and unpacked array parameters, so the
+  reference model's frame table is a function with a case statement.
+- **RST_N at time zero.** Driven low at time zero with a blocking assignment, RST_N can race the
+  flops' negedge waits; the logic bench drives it with a nonblocking assignment.
+- **Trim bench searched twice at tt.** Rewriting the header for 1.8 V, 27 C dropped its last newline,
+  so the bench never saw that tt is already at the search conditions and ran its corner search a
+  second time. The headers are compared without trailing white space.
+- **Tolerance study on the extracted tile.** With the tolerances ten times tighter, the memorize
+  bench's operating point in power-down fails (gmin and source stepping both fail, with reltol at
+  1e-6 whether abstol is tightened or not), and the trim search stops with "timestep too small" at
+  the start of memorize with abstol at 1e-16. The study cannot be completed by tightening the
+  options alone (``signoff/pending``).

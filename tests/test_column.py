@@ -55,3 +55,35 @@ def test_recorded_code(tmp_path):
     assert [column.recorded_code(corner, record) for corner in ("tt", "ss", "ff")] == [4, 11, 7]
     with pytest.raises(column.ColumnError):
         column.recorded_code("fs", record)
+
+
+def test_full_column_slots_hold_a_third_run_back(tmp_path):
+    import threading
+
+    taken = []
+    with column.full_column_slot(slots=2, folder=tmp_path) as first, \
+            column.full_column_slot(slots=2, folder=tmp_path) as second:
+        assert {first, second} == {0, 1}
+
+        def third():
+            with column.full_column_slot(slots=2, folder=tmp_path) as index:
+                taken.append(index)
+
+        waiting = threading.Thread(target=third)
+        waiting.start()
+        waiting.join(timeout=3)
+        assert waiting.is_alive() and not taken
+    waiting.join(timeout=10)
+    assert taken and taken[0] in (0, 1)
+
+
+def test_a_killed_run_fails_plainly(tmp_path, monkeypatch):
+    class Killed:
+        returncode = -9
+        stdout = ""
+        stderr = ""
+
+    monkeypatch.setattr(column.subprocess, "run", lambda *arguments, **options: Killed())
+    monkeypatch.setattr(column, "SLOT_FOLDER", tmp_path / "slots")
+    with pytest.raises(column.ColumnError, match="signal 9"):
+        column.run_full_column(tmp_path / "run", "* deck\n", column.ColumnError)
