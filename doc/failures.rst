@@ -222,3 +222,11 @@ Measurement
   1e-6 whether abstol is tightened or not), and the trim search stops with "timestep too small" at
   the start of memorize with abstol at 1e-16. The study cannot be completed by tightening the
   options alone (``signoff/pending``).
+- **KLU in the frame bench.** With ``.option klu`` the column bench's frames give the same time
+  points and held steps as Sparse 1.3 in half the time, and the frame bench's did at tt and ff.
+  At ss the dark frame stopped 1.7 ns into the transient with "timestep too small" on OUT, where
+  the column leaves d_cosim's operating point (outputs at 0) for power-down; 5 ns bridge edges
+  did not help, and Sparse runs through. The frame bench uses Sparse, the column bench KLU.
+- **Full-column runs and memory.** Each full-column run holds about 2.8 GB. The first fresh-clone
+  run with the frame bench started twelve at once, and the kernel's OOM killer stopped the column
+  bench's three. Every full-column run now takes one of five slots shared through lock files.
