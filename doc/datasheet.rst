@@ -152,10 +152,231 @@ the schematic" is the sign-off's wording for a configuration of kind models: her
 the extracted tile and the column blocks their schematics.
 
 .. results:begin
+
+Copied by ``python3 -m choral.results`` from ``signoff run signoff/choral.toml`` of
+2026-12-22, verdict SIGNOFF FAIL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Trim
+     - Simulated on
+     - Status
+   * - efficiency
+     - at least 95 %
+     - 96.559 %
+     - ff
+     - after trim
+     - extracted tile, column blocks on schematics
+     - met on the schematic
+   * - trim_residual
+     - at most 2 %
+     - 0.4099 %
+     - ff
+     - after trim
+     - extracted tile, column blocks on schematics
+     - met on the schematic
+   * - trim_code_margin
+     - at least 1 codes
+     - 4 codes
+     - tt
+     - the search
+     - extracted tile, column blocks on schematics
+     - met on the schematic
+   * - efficiency_stretch
+     - at least 98.5 %
+     - 99.77 %
+     - tt
+     - after trim
+     - extracted tile, column blocks on schematics
+     - met on the schematic (stretch)
+   * - mismatch_sigma
+     - at most 1.5 %
+     - 0.1664 %
+     - tt, sigma of 30 samples
+     - after trim (recorded code)
+     - extracted tile, column blocks on schematics, mismatch samples
+     - met on the schematic
+   * - memorize_settle
+     - at most 100 us
+     - 68.093 us
+     - ff
+     - code 0
+     - extracted tile, column blocks on schematics
+     - met on the schematic
+   * - wake
+     - at most 2 us
+     - 1.151 us
+     - ss
+     - no pixel
+     - schematic
+     - met on the schematic
+   * - buffer_phase_margin
+     - at least 55 deg
+     - 67.428 deg
+     - ff
+     - no pixel
+     - schematic
+     - met on the schematic
+   * - vrst_phase_margin
+     - at least 55 deg
+     - 72.644 deg
+     - tt
+     - idle pixels
+     - extracted tile, column blocks on schematics
+     - met on the schematic
+   * - swing
+     - at least 0 mV
+     - 261.79 mV
+     - ss
+     - code 0
+     - extracted tile, column blocks on schematics
+     - met on the schematic
+   * - active_current
+     - at most 40 uA
+     - 13.371 uA
+     - tt
+     - after trim (recorded code)
+     - extracted tile, column blocks on schematics, full column
+     - met on the schematic
+   * - powerdown_current
+     - at most 1 uA
+     - 0.20465 uA
+     - ff
+     - code 0
+     - extracted tile, column blocks on schematics, full column
+     - met on the schematic
+   * - column_function
+     - at most 5 %
+     - 0.20836 %
+     - tt
+     - after trim (recorded code)
+     - extracted tile, column blocks on schematics, full column
+     - met on the schematic
+   * - frame_function
+     - at most 5 %
+     - none
+     - 
+     - after trim (searched in the bench)
+     - extracted tile, column blocks on schematics, full column, sequencer RTL in d_cosim
+     - not measured
+   * - model_agreement
+     - at most 20 pA
+     - 7.0988 pA
+     - ss
+     - after trim (searched in the bench)
+     - model against the extracted tile
+     - met on the schematic
+   * - logic_mismatches
+     - at most 0 count
+     - 0 count
+     - tt
+     - no pixel
+     - RTL in Icarus
+     - met
+   * - logic_unknowns
+     - at most 0 count
+     - 0 count
+     - tt
+     - no pixel
+     - RTL in Icarus
+     - met
+   * - logic_frames
+     - at least 4 count
+     - 25 count
+     - tt
+     - no pixel
+     - RTL in Icarus
+     - met
+   * - flow_violations
+     - at most 0 count
+     - 0 count
+     - tt
+     - no pixel
+     - routed sequencer (OpenROAD)
+     - met
+   * - flow_slack_slow
+     - at least 0 ns
+     - 0.6396 ns
+     - tt
+     - no pixel
+     - routed sequencer with its parasitics
+     - met
+   * - flow_slack_fast
+     - at least 0 ns
+     - 0.1561 ns
+     - tt
+     - no pixel
+     - routed sequencer with its parasitics
+     - met
+   * - flow_derate
+     - at least 5 %
+     - 5 %
+     - tt
+     - no pixel
+     - routed sequencer
+     - met
+   * - swing_linearity
+     - at most 5 %
+     - 0.76149 %
+     - ss
+     - code 0
+     - extracted tile, column blocks on schematics
+     - met on the schematic
+
 .. results:end
+
+In that run (commit fd0651e) frame_function was not measured, because under KLU the frame bench's
+dark frame at ss stopped at its start. The bench runs on Sparse now, and its figures at every
+corner are in the next section.
 
 Main function
 -------------
+
+The frame bench runs the whole frame on transistors with the sequencer in the loop. It first
+searches the trim code on the short column at 1.8 V, 27 C of the corner's process, then runs three
+frames of the full column at that code and at the corner's own supply and temperature, each in a
+run of its own: a 2 nA beam over 2 nA of memorized ambient, a 2 nA beam after a dark memorize (the
+full swing), and a 1 nA beam after a dark memorize. The sequencer's RTL runs in ngspice's d_cosim
+(Icarus) on a 1 MHz clock with 5 ns edges, and drives PD and the phase driver's inputs through
+bridges with 1 ns edges and 1 kohm. The beam shines while BEAM is high, and OUT is read at the start
+of integration and again while VALID is high. The bench fails unless the phases that it reads off
+the sequencer's outputs have the frame table's lengths and VALID ends with BUSY.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Code searched at 1.8 V, 27 C
+     - 4
+     - 4
+     - 4
+     -
+   * - Signal error, worse of the dark-memorize and half-beam comparisons
+     - 0.24%
+     - 0.57%
+     - 0.57%
+     - at most 5%
+   * - Held steps: 2 nA over 2 nA ambient, 2 nA after a dark memorize, 1 nA after a dark memorize
+     - 264.9, 264.7, 132.7 mV
+     - 238.9, 238.7, 120.0 mV
+     - 294.8, 294.6, 148.2 mV
+     -
+
+Source: bench frame, at tt and ff in the fresh-clone CI run of 2026-12-22 at commit fd0651e
+(whose frame decks used KLU, which gives the same held steps as Sparse to 0.01 uV at tt), and at
+ss from ``signoff sim signoff/choral.toml frame --corner ss`` at commit bf69601 (Sparse, as the
+bench now is). In the same CI run the frame bench's dark frame at ss stopped at its start under
+KLU (``doc/failures.rst``), so the bench is back on Sparse. The column bench runs the same three frames at tt with the
+phase inputs from PWL sources through 1 kohm, at the recorded code, and gives the active current:
 
 .. list-table::
    :header-rows: 1
@@ -164,30 +385,31 @@ Main function
      - Value
      - Limit
      - Source
-   * - Signal error, 2 nA beam over 2 nA of memorized ambient, worse of the dark-memorize and
-       half-beam comparisons
+   * - Signal error, 2 nA beam over 2 nA of memorized ambient
      - 0.21%
      - at most 5%
-     - bench column, tt, full column, trimmed code 4
-   * - Held steps: 2 nA over 2 nA ambient, 2 nA after a dark memorize, 1 nA after a dark memorize
-     - 265.0 mV, 264.8 mV, 132.7 mV
+     - bench column, tt, full column, recorded code 4
+   * - Held steps, as above
+     - 265.0, 264.8, 132.7 mV
      -
      - bench column, tt
    * - Active supply current of the analog column, with the 1 uA reference, averaged over the
        three frames
      - 13.4 uA
      - at most 40 uA
-     - bench column, tt (the sequencer's share is not included; it is not built)
+     - bench column, tt; with the sequencer's 2.2 uA (bench flow) the slice draws 15.5 uA
 
-The column bench simulates each of its three frames from the power-down operating point in a run
-of its own, with reltol relaxed from 1e-5 to 1e-4 for that deck alone: with 128 extracted pixels
-the operating point in power-down did not converge at 1e-5 (with 1000 iterations), and one frame
-with ngspice's transient fallback ran for over 20 minutes.
+Both benches relax reltol from 1e-5 to 1e-4 in their own decks: with 128 extracted pixels the
+operating point in power-down did not converge at 1e-5 (with 1000 iterations), and one frame with
+ngspice's transient fallback ran for over 20 minutes. d_cosim starts its outputs at 0 in the
+operating point, so the frame bench holds RST_N low for its first 10 us, and the column spends them
+in power-down before START. At tt the frame bench's held steps agree with the column bench's,
+which start from the operating point in power-down, within 0.2 mV.
 
-.. image:: plots/column_frame.png
+.. image:: plots/frame.png
 
-OUT, INT and X of row 63 in the three runs of the column bench (tt), drawn side by side: a 2 nA beam
-over 2 nA of ambient, a 2 nA beam after a dark memorize, and a 1 nA beam after a dark memorize.
+The frame bench's frame with a 2 nA beam after a dark memorize (tt): OUT and INT of row 63 above,
+the sequencer's outputs below.
 
 Sequencer
 ---------
@@ -234,8 +456,8 @@ stock OpenROAD flow on sky130_fd_sc_hd to a routed, filled block.
      - bench flow, power report at tt with the activity it states
 
 The fast library stops at 1.95 V, 30 mV short of the supply's top, and the flow's 0.1 ns of hold
-margin covers it. The active current of the whole slice at tt is the column bench's analog
-current plus the sequencer's, 13.4 + 2.2 = 15.6 uA against the specification's 40 uA.
+margin covers it. The sequencer's supply current is added to the column bench's analog current in
+the main function's table.
 
 Suppression and trim
 --------------------

@@ -39,9 +39,9 @@ noise model.
 
 <!-- results:begin -->
 Copied by `python3 -m choral.results` from the table of `signoff run signoff/choral.toml` of
-2026-12-22, verdict SIGNOFF OPEN. Every pixel is the extracted 2x2 tile; the column blocks
-are simulated from their schematics, which the sign-off still calls "on the schematic". Rows
-not built yet are listed in `signoff/pending`.
+2026-12-22, verdict SIGNOFF FAIL. Every pixel is the extracted 2x2 tile; the column blocks
+are simulated from their schematics, which the sign-off still calls "on the schematic". Items
+still open are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -59,25 +59,33 @@ not built yet are listed in `signoff/pending`.
 | Power-down current of the analog column from its supply | at most 1 | 0.20465 | uA | ff | 0.20465 | 0.20465 | met on the schematic |
 | Held signal of a 2 nA beam over 2 nA of memorized ambient against the same beam after a dark memorize, full column | at most 5 | 0.20836 | % | tt | 0.20836 | 0.20836 | met on the schematic |
 | The same signal error over a whole frame with the sequencer in the loop, from power-down to hold | at most 5 |  | % |  |  |  | not measured |
-| Model residual at 2 nA at the trimmed code against transistors | at most 20 |  | pA |  |  |  | not measured |
-| Sequencer outputs that differ from the reference model | at most 0 |  | count |  |  |  | not measured |
-| Unknown sequencer outputs after reset | at most 0 |  | count |  |  |  | not measured |
-| Frames compared with the reference model, over distinct memorize and integrate counts | at least 4 |  | count |  |  |  | not measured |
-| Routing violations of the sequencer after the stock flow | at most 0 |  | count |  |  |  | not measured |
-| Worst setup or hold slack of the sequencer at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack of the sequencer at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| On-chip variation derate applied in the flow's timing | at least 5 |  | % |  |  |  | not measured |
+| Model residual at 2 nA at the trimmed code against transistors | at most 20 | 7.0988 | pA | ss | 5.468 | 7.0988 | met on the schematic |
+| Sequencer outputs that differ from the reference model | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Unknown sequencer outputs after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Frames compared with the reference model, over distinct memorize and integrate counts | at least 4 | 25 | count | tt | 25 | 25 | met |
+| Routing violations of the sequencer after the stock flow | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Worst setup or hold slack of the sequencer at the slow corner | at least 0 | 0.6396 | ns | tt | 0.6396 | 0.6396 | met |
+| Worst setup or hold slack of the sequencer at the fast corner | at least 0 | 0.1561 | ns | tt | 0.1561 | 0.1561 | met |
+| On-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
 | Slope of INT over the top half of a full-scale beam against the bottom half, so that a J branch out of headroom cannot hide in a ratio of two clipped frames; the limit is the specification's 5% signal error | at most 5 | 0.76149 | % | ss | 0.76149 | 0.76149 | met on the schematic |
 <!-- results:end -->
 
-The whole of `.ci/run` from a fresh clone took 29 min 40 s of wall time on 8 cores, with
-153 min 42 s of user time (the same run as the table). It has not been timed on 2 cores. In the
-same run `signoff run signoff/tile.toml` said SIGNOFF PASS: the tile is DRC clean in KLayout and
-Magic, matches its schematic in netgen, catches its planted fault, and memorizes 0.5 nA from
-power-down in at most 68.3 us (ff) on its extraction. The datasheet (`doc/datasheet.rst`) gives
-every figure at every corner, and the design review (`doc/design_review.rst`) the cases that
-shaped the design. `doc/crossings.rst` and `doc/tolerance.rst` are records of the schematic
-column before this revision; neither has been made again yet (`signoff/pending`).
+The table is from `.ci/run` on a fresh clone of commit fd0651e: 62 min 16 s of wall time on 8
+cores, 317 min 46 s of user time. That run failed on one row: under KLU the frame bench's dark
+frame at ss stopped 1.7 ns into its transient with "timestep too small", so frame_function was
+not measured. The frame bench has run on Sparse since (commit 9de641d), as it did when its ss
+figure was taken (0.57%, `signoff sim`); its figures at every corner are in the datasheet. Every
+other row was met, the three planted faults of this configuration were caught, and
+`signoff run signoff/tile.toml` said SIGNOFF PASS: the tile is DRC clean in KLayout and Magic,
+matches its schematic in netgen, catches its planted fault, and memorizes 0.5 nA from power-down
+in at most 68.3 us (ff) on its extraction. The CI time is the frame bench's: nine frames of the
+full column with the sequencer, about 24 minutes each on one core, which share five slots
+because each holds 2.8 GB. It has not been timed on 2 cores.
+
+The datasheet (`doc/datasheet.rst`) gives every figure at every corner, and the design review
+(`doc/design_review.rst`) the cases that shaped the design. `doc/crossings.rst` is the crossing
+record on the extracted tile; `doc/tolerance.rst` is still the record of the schematic column
+before the tile (`signoff/pending`).
 
 ![A whole frame with the sequencer in the loop at tt](doc/plots/frame.png)
 
