@@ -81,7 +81,7 @@ and the bench, test or make target that covers it. Their figures were estimates,
        the dark-to-half ratio from 2.
      - ``column`` bench; the project's row ``swing_linearity`` at ss (slope of INT over the top
        half of a full-scale ramp against the bottom half); ``tests/test_post.py`` (a clipped pair
-       of frames must read over 20%). The frame bench, not built yet, must do the same
+       of frames must read over 20%); the ``frame`` bench runs the same three frames
 
 Review of the first column
 --------------------------
