@@ -230,3 +230,9 @@ Measurement
 - **Full-column runs and memory.** Each full-column run holds about 2.8 GB. The first fresh-clone
   run with the frame bench started twelve at once, and the kernel's OOM killer stopped the column
   bench's three. Every full-column run now takes one of five slots shared through lock files.
+- **Long integration at a hot crossing.** The crossing record on the extracted tile (``make
+  crossings``) reads 94.60% efficiency after trim at 1 nA over 255 cycles at fs, 1.62 V, 70 C,
+  below the specification's 95%. The memory gate's junction leakage at 70 C droops G by about
+  3.1 V/s, about 45 pA over the long window, on top of the +11 pA the code leaves at 2 nA there.
+  Not yet mended: the fix is more gate capacitance or less diffusion on G, which changes the
+  drawn tile (``signoff/pending``, crossing_long_integration).
