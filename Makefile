@@ -81,7 +81,7 @@ trim: setup netlist extract
 	$(PYTHON) -m choral.trim record --corners tt ss ff --out spice/trim_codes.spice
 
 tolerance: setup netlist layout
-	$(PYTHON) -m choral.tolerance --out doc/tolerance.rst
+	$(PYTHON) -m choral.tolerance --workers 6 --out doc/tolerance.rst
 
 crossings: setup netlist layout
 	$(PYTHON) -m choral.crossings --workers 6 --out doc/crossings.rst

@@ -233,24 +233,29 @@ def at_search_conditions(header_text):
     return text
 
 
-def search_code(folder, prefix, header, netlist):
+def search_code(folder, prefix, header, netlist, run=None):
+    """The search on one header; run simulates a sequence (simulate unless given)."""
+    run = run or simulate
+
     def evaluate(code):
-        return simulate(folder, f"{prefix}_{code:02d}", code, SEARCH_FRAMES, header, netlist)[0]
+        return run(folder, f"{prefix}_{code:02d}", code, SEARCH_FRAMES, header, netlist)[0]
     return search(evaluate)
 
 
-def trim_corner(folder, header, netlist):
-    """Search the code at 1.8 V, 27 C, judge it at the corner, and search at the corner for the record."""
+def trim_corner(folder, header, netlist, run=None):
+    """Search the code at 1.8 V, 27 C, judge it at the corner, and search at the corner for the record.
+    run simulates one sequence: simulate unless given (the tolerance study passes its own)."""
+    run = run or simulate
     header = Path(header)
     search_header = Path(folder) / "search_header.spice"
     search_header.write_text(at_search_conditions(header.read_text()))
     same = search_header.read_text().strip() == header.read_text().strip()
     with ThreadPoolExecutor(max_workers=2) as pool:
-        searched = pool.submit(search_code, folder, "search", search_header, netlist)
-        at_corner = None if same else pool.submit(search_code, folder, "corner_search", header, netlist)
+        searched = pool.submit(search_code, folder, "search", search_header, netlist, run)
+        at_corner = None if same else pool.submit(search_code, folder, "corner_search", header, netlist, run)
         code, neighbour, slopes = searched.result()
         corner_code, corner_neighbour, corner_slopes = (code, neighbour, slopes) if same else at_corner.result()
-    final = simulate(folder, f"final_{code:02d}", code, JUDGED_FRAMES, header, netlist)
+    final = run(folder, f"final_{code:02d}", code, JUDGED_FRAMES, header, netlist)
 
     figures = {"code": code, "code_margin": code_margin(code), "neighbour": neighbour,
                "code_at_corner": corner_code}

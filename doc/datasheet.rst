@@ -516,9 +516,10 @@ extracted).
 
 At the six crossings of ``doc/crossings.rst`` (skew processes at 1.62 V and both temperature ends,
 fast and hot at low supply, slow with low R and C) the search finds code 4 everywhere, the residual
-at 2 nA is at most 0.56% (fs, 1.62 V, 70 C) and efficiency over 40 cycles is at least 99.14%. Over
-255 cycles at 1 nA it is 94.60% at fs, 1.62 V, 70 C, below the specification's 95% (see open items),
-95.35% at ff, 1.62 V, 70 C and 95.65% at sf, 1.62 V, 70 C.
+at 2 nA is at most 0.33% (fs, 1.62 V, 0 C) and efficiency over 40 cycles is at least 99.56%. Over
+255 cycles at 1 nA it is at least 97.74% (fs, 1.62 V, 70 C), 98.36% at ff, 1.62 V, 70 C and 98.48%
+at sf, 1.62 V, 70 C. Before the leakage compensator MLC was drawn it was 94.60% at fs, 1.62 V,
+70 C, below the specification's 95% (``doc/failures.rst``).
 
 .. image:: plots/trim_codes.png
 
@@ -658,8 +659,12 @@ Memory, wake-up and bias
 Loop gain of the buffer's follower into 1 pF with the held sample at 0.5 V (bench buffer, tt).
 
 Sources: benches memorize, wake, buffer and vrst at each corner. The memory gate's droop at ff,
-70 C is its leakage (about 3.5 pA on 1.1 pF); the trim bench's 255-cycle frame at 1 nA carries it
-(96.56% at ff).
+70 C is the leakage of its n+ junctions, less what MLC returns: MLC is a pfet whose nine p+
+diffusions and gates are all on G in the VDD well, and whose junctions leak into G about half of
+what the n+ ones leak out of it, in step with temperature (the kit's models give both the same
+rise from 50 to 70 C and no dependence on process corner or supply). Without MLC the droop at ff
+was 802 uV over 255 cycles (about 3.5 pA on 1.1 pF). The trim bench's 255-cycle frame at 1 nA
+carries it (efficiency row). How closely p+ and n+ leakage track on silicon is not known here.
 
 Swing at ss
 -----------
@@ -731,10 +736,6 @@ tile on the extracted tile.
 Open items
 ----------
 
-- After trim, efficiency at 1 nA over a 255-cycle integration misses the specification's 95% at
-  one crossing outside the signed-off corners: 94.60% at fs, 1.62 V, 70 C (``make crossings``,
-  ``doc/crossings.rst``). The memory gate's junction leakage at 70 C is the cause. It is listed in
-  ``signoff/pending``.
 - The sequencer's routed layout is timed and routed without violations, but it is not checked for
   DRC or LVS here, and a Magic DRC of the flow's GDS flagged 55 ``licon.8a`` slivers that KLayout's
   deck does not; the layout is not used by any bench.

@@ -139,8 +139,12 @@ sequencer and was mended with it.
        on the middle diffusion of its two fingers. The schematic carries the same areas. On the
        schematic the leakage off G at ff fell to about 1.2 pA (scratch deck); on the extracted
        tile the memorize bench's gate droop at ff (about 0.8 mV in 255 us on 1.1 pF) points to
-       about 3.5 pA, which the 255-cycle frame at ff still holds to the efficiency row.
-     - ``trim`` bench: a 255-cycle frame at 1 nA counts in ``efficiency_min_pct``
+       about 3.5 pA, which the 255-cycle frame at ff still holds to the efficiency row. It did not
+       at fs, 1.62 V, 70 C (94.60%), so MLC, a pfet whose p+ diffusions and gates are all on G in
+       the VDD well, now leaks back into G about half of what the n+ diffusions leak out: the
+       droop at ff fell from 802 to 345 uV over 255 cycles (memorize bench, extracted tile).
+     - ``trim`` bench: a 255-cycle frame at 1 nA counts in ``efficiency_min_pct``; ``make
+       crossings`` for the same frame at the hot crossings
    * - DR13
      - The VRST amplifier was compensated by its load: 63 degrees with 63 idle rows, 13 degrees
        with four, and it oscillated unloaded.

@@ -231,8 +231,26 @@ Measurement
   run with the frame bench started twelve at once, and the kernel's OOM killer stopped the column
   bench's three. Every full-column run now takes one of five slots shared through lock files.
 - **Long integration at a hot crossing.** The crossing record on the extracted tile (``make
-  crossings``) reads 94.60% efficiency after trim at 1 nA over 255 cycles at fs, 1.62 V, 70 C,
-  below the specification's 95%. The memory gate's junction leakage at 70 C droops G by about
-  3.1 V/s, about 45 pA over the long window, on top of the +11 pA the code leaves at 2 nA there.
-  Not yet mended: the fix is more gate capacitance or less diffusion on G, which changes the
-  drawn tile (``signoff/pending``, crossing_long_integration).
+  crossings``) read 94.60% efficiency after trim at 1 nA over 255 cycles at fs, 1.62 V, 70 C,
+  below the specification's 95%. The memory gate's n+ junctions (MS's middle diffusion and the
+  dummy row, 5.4 um2 and 51 um of perimeter as extracted) leak about 3.3 pA off G at 70 C and droop
+  it by about 3.1 V/s, about 45 pA over the long window, on top of the +11 pA the code leaves at
+  2 nA there. More gate capacitance had 26 us of memorize margin to spend and CMEM fills its half
+  of the pixel; the dummy row's diffusions are already shared. The fix is MLC, a pfet whose nine
+  p+ diffusions and gates are all on G in the VDD well of the J path. In the kit's models the p+
+  sidewall leakage into G is -5.9e-14 A/um at 70 C against +4.3e-14 A/um for n+ out of it, both
+  rise about ninefold from 50 to 70 C, and neither moves with process corner or supply (scratch
+  decks at tt, ss, ff and fs, 1.62 and 1.98 V). Its gates reach M1's gate on poly, under the VSS
+  and X lines. Added to the extracted netlist by hand, a device of 30 um raised the long figure at
+  fs, 1.62 V, 70 C to 98.05%; as drawn, see ``doc/crossings.rst``.
+- **Tolerance study: no operating point at tight tolerances.** With reltol, vntol and chgtol ten
+  times tighter (abstol too, or not), ngspice found no operating point for the memorize deck in
+  power-down: gmin and source stepping failed, also with gminsteps and srcsteps at 100, with itl1
+  at 100000, and (all four tightened) from a .nodeset of the point it converges to at the
+  project's options. With
+  abstol at 1e-16 the trim search stopped with "timestep too small". The study now runs each
+  tight deck in two steps: the operating point at the project's options, its node voltages as
+  .ic, and the tight transient from them (uic). On the memorize deck at tt this moved settle_us by
+  under 0.002 us. The trim search, and the mismatch samples with abstol at 1e-16, still stop with
+  "timestep too small" at a phase edge on the trim bit source's branch, also with KLU, Gear
+  integration or pivrel 1e-5 (``signoff/pending``).

@@ -213,6 +213,25 @@ mos MSEL sky130_fd_pr__nfet_01v8 1 0.15 2.0 $mread_y bottom
 mos MSF sky130_fd_pr__nfet_01v8_lvt 1 0.5 4.6 $mread_y top
 rect nwell 0.3 [expr {$msub_y - 1.2}] 6.3 [expr {$mjs_y + 1.3}]
 
+# MLC, the leakage compensator: p+ diffusions on G in the VDD well above the J path, level with
+# the memory row. Their junction leakage into G cancels part of the n+ leakage out of it. The
+# gates share one poly bar that runs under the VSS and X lines to the gate of M1, so G needs no
+# metal here and crosses X only on poly.
+set mlc_fingers 8
+set mlc_x 3.95
+mos MLC sky130_fd_pr__pfet_01v8 1 0.15 $mlc_x $memory_y bottom nf $mlc_fingers min_allc 0 \
+    viasrc 0 viadrn 0
+rect nwell 0.3 [expr {$mjs_y + 1.3}] 6.3 [expr {$memory_y + 0.8}]
+set mlc_first [expr {$mlc_x - $mlc_fingers * $finger_pitch / 2.0}]
+set mlc_last [expr {$mlc_x + $mlc_fingers * $finger_pitch / 2.0}]
+set mlc_join_x [expr {$mlc_first - 0.45}]
+hwire poly [dev MLC pad] [expr {$mlc_first + 0.075}] [expr {[dev M1 left] + 0.4}] 0.33
+hwire locali [dev MLC pad] $mlc_join_x [expr {$mlc_last - 0.075}] 0.17
+# the generator's metal1 pads on each gate contact are under minimum area, so a bar joins them
+hwire metal1 [dev MLC pad] [expr {$mlc_first + 0.095}] [expr {$mlc_last - 0.095}] 0.23
+hwire locali $memory_y $mlc_join_x [expr {$mlc_last + 0.085}] 0.3
+vwire locali $mlc_join_x [expr {[dev MLC pad] - 0.085}] [expr {$memory_y + 0.15}] 0.17
+
 # CINT over the memory, its bottom plate joined to the VSS stripe
 set cint_left 5.9
 set cint_x [expr {$cint_left + 5.53}]

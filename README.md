@@ -124,13 +124,16 @@ tile bench on its extraction, and `make layout-plot` redraws `doc/plots/pixel_ti
 ![The pixel tile](doc/plots/pixel_tile.png)
 
 The 2x2 tile (48 x 40 um) from `layout/pixel_tile.tcl`: the four pixels are mirrored so that their
-memories, switches and shared dummy rows meet at the centre.
+memories, switches and shared dummy rows meet at the centre. Each pixel's leakage compensator MLC
+(a row of p+ diffusions on the memory gate) sits in the VDD well at the outer edge, level with the
+memory row.
 
 Records made outside CI, each written by its make target: `make trim` searches the code at
 1.8 V, 27 C on the tt, ss and ff processes and rewrites `spice/trim_codes.spice`, which the column
 and mismatch decks read. `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges (`doc/crossings.rst`), and `make tolerance` reruns the pixel benches at tt
-with simulator tolerances ten times tighter (`doc/tolerance.rst`). `make records` writes the
+with simulator tolerances ten times tighter, from the operating point at the project's options
+(`doc/tolerance.rst`). `make records` writes the
 model's records (`doc/records/`, efficiency from 0.5 to 10 nA, against INT_COUNT, the spread of
 trimmed codes over mismatch and the trim's decision noise) and `make datasheet` redraws the
 datasheet's plots from the last sign-off run.
