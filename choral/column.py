@@ -38,7 +38,7 @@ INT = "v(xcolumn.xtile31.xpixel_10_int)"   # the selected pixel's INT on the ext
 SUPPLY = "i(vdda)"
 SAVED = [OUT, ANODE, INT, "v(xcolumn.col)", "v(xcolumn.hold)", SUPPLY]
 RELTOL = 1e-4
-# A full-column run holds about 2.8 GB (BSIM4 instances of 32 extracted tiles), and the column and
+# A full-column run holds about 3.7 GB (ps during the CI run of 0252d29), and the column and
 # frame benches at three corners would start twelve of them at once, which a 24 GB machine cannot
 # hold. Every process that simulates the full column takes one of these slots first.
 FULL_COLUMN_SLOTS = 5

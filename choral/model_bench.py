@@ -402,9 +402,9 @@ def bench():
 CORNERS = ("tt", "ss", "ff")
 RECORD_AMBIENTS = (0.5e-9, 0.75e-9, 1e-9, 1.5e-9, 2e-9, 3e-9, 4e-9, 5e-9, 7e-9, 10e-9)
 RECORD_INTEGRATES = (8, 16, 24, 40, 64, 96, 128, 192, 255)
-RECORD_FRAMES = (1, 2, 4, 8, 16, 32)
+RECORD_FRAMES = (1, 2, 4, 8, 16, 32, 64)
 TRANSISTOR_AMBIENTS = (1e-9, 2e-9, 3e-9, 5e-9)
-MISMATCH_SHARE = 0.1664e-2  # sigma of the residual at 2 nA at the trimmed code, mismatch row at tt
+MISMATCH_SHARE = 0.1595e-2  # sigma of the residual at 2 nA at the trimmed code, mismatch row at tt
 MISMATCH_SAMPLES = 10000
 
 

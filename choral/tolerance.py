@@ -180,6 +180,61 @@ def trim_figures(source, folder, project, tight):
         raise ToleranceError(str(error)) from None
 
 
+def search_folders(root):
+    """(code, folder) of each search run below root: folders named search_NN only."""
+    found = []
+    for folder in sorted(Path(root).glob("search_*")):
+        suffix = folder.name[len("search_"):]
+        if folder.is_dir() and suffix.isdigit():
+            found.append((int(suffix), folder))
+    return found
+
+
+def search_moves(source, out):
+    """The search's residual at 2 nA at each code that both the project's search (source) and the
+    tight one (out) simulated, in pA: (final code, [(code, normal, tight)]). The scale is the
+    project's step between its final code and that code's neighbour (command.log) over the
+    difference of their search slopes."""
+    figures = printed_figures((source / "command.log").read_text())
+    code, neighbour = int(figures["code"]), int(figures["neighbour"])
+    normal = {searched: trim.read_slopes(folder, trim.SEARCH_FRAMES)[0]
+              for searched, folder in search_folders(source)}
+    if code not in normal or neighbour not in normal or normal[code] == normal[neighbour]:
+        raise ToleranceError(f"the project's search in {source} did not simulate codes {code} and {neighbour}")
+    scale = figures["step_pa"] / abs(normal[code] - normal[neighbour])
+    moves = []
+    for searched, folder in search_folders(out):
+        if searched not in normal:
+            continue
+        log = folder / "tight.log"
+        if not log.is_file() or trim.failed(log.read_text(errors="replace")):
+            moves.append((searched, normal[searched] * scale, None))   # the tight run failed
+            continue
+        moves.append((searched, normal[searched] * scale, trim.read_slopes(folder, trim.SEARCH_FRAMES)[0] * scale))
+    return code, moves
+
+
+def search_lines(variant, final, moves, spec):
+    """Record rows of the search's residuals: the final code is judged against a tenth of the
+    trim residual's margin, the other codes by the sign that the search decides on."""
+    lines = []
+    for code, value, tight_value in moves:
+        if tight_value is None:
+            lines.append(f"   * - trim search\n     - residual at 2 nA, code {code}, pA\n     - {variant}\n"
+                         f"     - {value:.4g}\n     - did not run\n     -\n     -\n     - no")
+            continue
+        moved = abs(tight_value - value)
+        if code == final:
+            allowed = allowed_move(abs(value) / 20, spec) * 20   # pA at 2 nA from % of 2 nA
+            limit, verdict = f"{allowed:.3g}", moved < allowed
+        else:
+            limit, verdict = "same sign", (value > 0) == (tight_value > 0)
+        lines.append(f"   * - trim search\n     - residual at 2 nA, code {code}, pA\n     - {variant}\n"
+                     f"     - {value:.4g}\n     - {tight_value:.4g}\n     - {moved:.3g}\n"
+                     f"     - {limit}\n     - {'yes' if verdict else 'no'}")
+    return lines
+
+
 def sigma(values):
     """Sample standard deviation (n - 1) of the samples' figures, as the sign-off takes it."""
     if len(values) < 2:
@@ -251,6 +306,16 @@ def main(argv=None):
                 lines.append(f"   * - {bench}\n     - {row}\n     - {variant}\n     - {value:.4g}\n"
                              f"     - {tight_value:.4g}\n     - {moved:.3g}\n     - {allowed:.3g}\n"
                              f"     - {verdict}")
+            if bench == "trim":
+                # the search's own frames, which run where the judged sequence may not
+                spec = next(spec for spec in limits if spec["name"] == "trim_residual")
+                root = ROOT / "build" / "signoff" / "choral.sim.trim" / "spec" / "trim" / "tt"
+                try:
+                    final, moves = search_moves(root, ROOT / "build" / "tolerance" / variant / "trim")
+                    lines += search_lines(variant, final, moves, spec)
+                except (ToleranceError, trim.TrimError, FileNotFoundError, KeyError) as failure:
+                    lines.append(f"   * - trim search\n     - residual at 2 nA, pA\n     - {variant}\n     -\n"
+                                 f"     - did not run: {failure}\n     -\n     -\n     - no")
 
     header = f"""Simulator tolerance
 ===================
@@ -262,7 +327,9 @@ conditions, and the transient from them (uic) with {variants["tight"]} (tight) o
 {variants["tight-relative"]} (tight-relative). ngspice does not converge to an operating point at
 the tight options themselves. The internal nodes of devices are not set by the initial
 conditions. A figure must move by less than a tenth of its margin to its row's limit. For
-mismatch_sigma both sigmas are the sample standard deviation of the same samples' figures.
+mismatch_sigma both sigmas are the sample standard deviation of the same samples' figures. The rows
+"trim search" compare the search's own frames at 2 nA, which run where the judged sequence may not:
+the final code against a tenth of the trim residual's margin, the other codes by their sign.
 
 .. list-table::
    :header-rows: 1

@@ -154,7 +154,7 @@ the extracted tile and the column blocks their schematics.
 .. results:begin
 
 Copied by ``python3 -m choral.results`` from ``signoff run signoff/choral.toml`` of
-2026-12-22, verdict SIGNOFF FAIL.
+2026-12-22, verdict SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -168,14 +168,14 @@ Copied by ``python3 -m choral.results`` from ``signoff run signoff/choral.toml``
      - Status
    * - efficiency
      - at least 95 %
-     - 96.559 %
+     - 98.304 %
      - ff
      - after trim
      - extracted tile, column blocks on schematics
      - met on the schematic
    * - trim_residual
      - at most 2 %
-     - 0.4099 %
+     - 0.81206 %
      - ff
      - after trim
      - extracted tile, column blocks on schematics
@@ -189,28 +189,28 @@ Copied by ``python3 -m choral.results`` from ``signoff run signoff/choral.toml``
      - met on the schematic
    * - efficiency_stretch
      - at least 98.5 %
-     - 99.77 %
+     - 99.833 %
      - tt
      - after trim
      - extracted tile, column blocks on schematics
      - met on the schematic (stretch)
    * - mismatch_sigma
      - at most 1.5 %
-     - 0.1664 %
+     - 0.15948 %
      - tt, sigma of 30 samples
      - after trim (recorded code)
      - extracted tile, column blocks on schematics, mismatch samples
      - met on the schematic
    * - memorize_settle
      - at most 100 us
-     - 68.093 us
+     - 68.768 us
      - ff
      - code 0
      - extracted tile, column blocks on schematics
      - met on the schematic
    * - wake
      - at most 2 us
-     - 1.151 us
+     - 1.1509 us
      - ss
      - no pixel
      - schematic
@@ -231,7 +231,7 @@ Copied by ``python3 -m choral.results`` from ``signoff run signoff/choral.toml``
      - met on the schematic
    * - swing
      - at least 0 mV
-     - 261.79 mV
+     - 261.72 mV
      - ss
      - code 0
      - extracted tile, column blocks on schematics
@@ -245,29 +245,29 @@ Copied by ``python3 -m choral.results`` from ``signoff run signoff/choral.toml``
      - met on the schematic
    * - powerdown_current
      - at most 1 uA
-     - 0.20465 uA
+     - 0.20494 uA
      - ff
      - code 0
      - extracted tile, column blocks on schematics, full column
      - met on the schematic
    * - column_function
      - at most 5 %
-     - 0.20836 %
+     - 0.21819 %
      - tt
      - after trim (recorded code)
      - extracted tile, column blocks on schematics, full column
      - met on the schematic
    * - frame_function
      - at most 5 %
-     - none
-     - 
+     - 0.62204 %
+     - ss
      - after trim (searched in the bench)
      - extracted tile, column blocks on schematics, full column, sequencer RTL in d_cosim
-     - not measured
+     - met on the schematic
    * - model_agreement
      - at most 20 pA
-     - 7.0988 pA
-     - ss
+     - 6.0724 pA
+     - tt
      - after trim (searched in the bench)
      - model against the extracted tile
      - met on the schematic
@@ -322,7 +322,7 @@ Copied by ``python3 -m choral.results`` from ``signoff run signoff/choral.toml``
      - met
    * - swing_linearity
      - at most 5 %
-     - 0.76149 %
+     - 0.80757 %
      - ss
      - code 0
      - extracted tile, column blocks on schematics
@@ -330,9 +330,10 @@ Copied by ``python3 -m choral.results`` from ``signoff run signoff/choral.toml``
 
 .. results:end
 
-In that run (commit fd0651e) frame_function was not measured, because under KLU the frame bench's
-dark frame at ss stopped at its start. The bench runs on Sparse now, and its figures at every
-corner are in the next section.
+That run is the fresh-clone CI run of commit 0252d29 (``.ci/run``, empty HOME, 61 min of wall
+time on 8 cores), in which ``signoff run`` said SIGNOFF PASS for this configuration and for
+``signoff/tile.toml``. Every figure below that names a bench comes from it unless it says
+otherwise.
 
 Main function
 -------------
@@ -361,22 +362,19 @@ the sequencer's outputs have the frame table's lengths and VALID ends with BUSY.
      - 4
      -
    * - Signal error, worse of the dark-memorize and half-beam comparisons
-     - 0.24%
-     - 0.57%
-     - 0.57%
+     - 0.25%
+     - 0.62%
+     - 0.22%
      - at most 5%
    * - Held steps: 2 nA over 2 nA ambient, 2 nA after a dark memorize, 1 nA after a dark memorize
-     - 264.9, 264.7, 132.7 mV
-     - 238.9, 238.7, 120.0 mV
-     - 294.8, 294.6, 148.2 mV
+     - 264.9, 264.6, 132.6 mV
+     - 239.0, 238.7, 120.1 mV
+     - 293.4, 293.4, 147.0 mV
      -
 
-Source: bench frame, at tt and ff in the fresh-clone CI run of 2026-12-22 at commit fd0651e
-(whose frame decks used KLU, which gives the same held steps as Sparse to 0.01 uV at tt), and at
-ss from ``signoff sim signoff/choral.toml frame --corner ss`` at commit bf69601 (Sparse, as the
-bench now is). In the same CI run the frame bench's dark frame at ss stopped at its start under
-KLU (``doc/failures.rst``), so the bench is back on Sparse. The column bench runs the same three frames at tt with the
-phase inputs from PWL sources through 1 kohm, at the recorded code, and gives the active current:
+Source: bench frame at tt, ss and ff (Sparse). The column bench runs the same three frames at tt
+with the phase inputs from PWL sources through 1 kohm, at the recorded code, and gives the active
+current:
 
 .. list-table::
    :header-rows: 1
@@ -386,11 +384,11 @@ phase inputs from PWL sources through 1 kohm, at the recorded code, and gives th
      - Limit
      - Source
    * - Signal error, 2 nA beam over 2 nA of memorized ambient
-     - 0.21%
+     - 0.22%
      - at most 5%
      - bench column, tt, full column, recorded code 4
    * - Held steps, as above
-     - 265.0, 264.8, 132.7 mV
+     - 265.0, 264.7, 132.6 mV
      -
      - bench column, tt
    * - Active supply current of the analog column, with the 1 uA reference, averaged over the
@@ -480,30 +478,30 @@ code. Every simulated frame starts from power-down.
    * - Code searched at 1.8 V, 27 C (code found at the corner itself, for the record)
      - 4 (4)
      - 4 (4)
-     - 4 (4)
+     - 4 (3)
      - 1 to 14
    * - Step between the two final codes, at the corner
-     - 34.1 pA
-     - 48.4 pA
-     - 29.3 pA
+     - 32.9 pA
+     - 48.6 pA
+     - 28.4 pA
      - 50 pA (plan)
    * - Residual at 2 nA
-     - -4.6 pA (0.23%)
-     - 3.5 pA (0.18%)
-     - -8.2 pA (0.41%)
+     - -3.3 pA (0.17%)
+     - 5.9 pA (0.30%)
+     - -16.2 pA (0.81%)
      - at most 2%
    * - Efficiency at 1, 2, 3, 5 nA (40 cycles)
-     - 99.40, 99.77, 99.85, 99.89%
-     - 99.81, 99.82, 99.85, 99.89%
-     - 99.05, 99.59, 99.72, 99.79%
+     - 99.49, 99.83, 99.90, 99.93%
+     - 99.62, 99.70, 99.76, 99.82%
+     - 98.30, 99.19, 99.43, 99.59%
      - at least 95%
    * - Efficiency at 1 nA over 255 cycles
-     - 99.96%
-     - 99.31%
-     - 96.56%
+     - 99.99%
+     - 99.15%
+     - 99.69%
      - at least 95%
    * - Sigma of the residual at 2 nA, 30 mismatch samples at the typical code
-     - 0.17% (mean -0.28%)
+     - 0.16% (mean -0.20%)
      -
      -
      - at most 1.5%
@@ -544,43 +542,48 @@ transistors' at the code that the transistors' own search found.
      - ff
      - Limit
    * - Transistors' residual at 2 nA, trimmed
-     - -4.6 pA
-     - 3.6 pA
-     - -8.2 pA
+     - -3.3 pA
+     - 6.0 pA
+     - -16.2 pA
      -
    * - Model's residual at the same code
-     - -10.1 pA
-     - -3.5 pA
-     - -14.2 pA
+     - -9.4 pA
+     - 0.2 pA
+     - -20.2 pA
      -
    * - Agreement
-     - 5.5 pA
-     - 7.1 pA
-     - 6.0 pA
+     - 6.1 pA
+     - 5.8 pA
+     - 4.0 pA
      - at most 20 pA
    * - Noise of one frame at 2 nA, kT/C on G and photocurrent shot noise (estimate from .noise)
-     - 19.5 pA rms
      - 19.3 pA rms
-     - 19.6 pA rms
+     - 19.2 pA rms
+     - 19.5 pA rms
      -
    * - Search ends one code off, one frame a decision (model)
-     - 24.9%
-     - 24.9%
-     - 31.3%
+     - 23.8%
+     - 24.0%
+     - 35.4%
      -
-   * - Search ends one code off, 32 frames a decision (model)
-     - 0.005%
-     - 0.005%
-     - 0.32%
+   * - Fewest frames a decision (powers of two) that make an off search rarer than 1% (model)
+     - 16
+     - 16
+     - 64
+     -
+   * - Search ends one code off at that count (model)
+     - 0.19%
+     - 0.21%
+     - 0.23%
      -
 
-Source: bench model at each corner. The production trim therefore averages 32 frames for each of
-its decisions (DR14). The sampled noise on the memory gate is 98 to 112 uV rms from ``.noise``
+Source: bench model at each corner. The production trim therefore averages 64 frames for each of
+its decisions (DR14), which ff needs. The sampled noise on the memory gate is 97 to 112 uV rms from ``.noise``
 with the switch on, an estimate because ngspice has no periodic noise analysis and its devices are
 silent in transient. The records too long for CI come from the model with each corner's
 parameters (``make records``, ``doc/records/``): efficiency from 0.5 to 10 nA, efficiency against
-INT_COUNT, and the spread of trimmed codes over mismatch (code 4 in 98 to 99.9% of parts, the
-rest at code 3).
+INT_COUNT, and the spread of trimmed codes over mismatch (code 4 in 94.6% of parts at ff and
+99.9% at tt and ss, the rest at code 3).
 
 .. image:: plots/model_efficiency.png
 
@@ -599,9 +602,9 @@ Memory, wake-up and bias
      - ff
      - Limit
    * - Memorize settling within 0.5% of 0.5 nA, from power-down
-     - 66.0 us
-     - 62.3 us
-     - 68.1 us
+     - 66.7 us
+     - 62.9 us
+     - 68.8 us
      - at most 100 us
    * - J into the selected pixel
      - 4.93 nA
@@ -609,9 +612,9 @@ Memory, wake-up and bias
      - 5.28 nA
      - 
    * - Memory gate droop over 255 cycles after sampling 0.5 nA
-     - -84 uV
-     - -80 uV
-     - -802 uV
+     - -76 uV
+     - -78 uV
+     - -345 uV
      - 
    * - Wake-up after 1 ms of power-down, OUT within 1% of the held sample
      - 1.05 us
@@ -685,10 +688,10 @@ Swing at ss
      - 441 mV, 262 mV
      - at least 0 mV (the worse of the two)
    * - INT and X at the top of the swing
-     - 1.235 V, 1.235 V
+     - 1.234 V, 1.234 V
      -
    * - Slope of INT over the top half of the swing against the bottom half
-     - 0.76%
+     - 0.81%
      - at most 5%
 
 Source: bench swing at ss (1.62 V, 0 C). At the six crossings of ``doc/crossings.rst`` the
@@ -724,9 +727,9 @@ Pixel tile
    * - Tile size, 2x2 pixels
      - 48 x 40 um (1920 um2)
    * - Extracted wiring capacitance of the tile
-     - 365 fF
+     - 380 fF
    * - Memorization of 0.5 nA from power-down, worst of the four pixels
-     - 66.3 us (tt), 62.5 us (ss), 68.3 us (ff), limit 100 us
+     - 67.0 us (tt), 63.2 us (ss), 69.0 us (ff), limit 100 us
 
 Source: ``signoff run signoff/tile.toml`` (KLayout and Magic DRC clean, netgen LVS matched), bench
 tile on the extracted tile.

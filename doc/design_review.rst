@@ -161,7 +161,8 @@ sequencer and was mended with it.
      - The error model gives the noise of one frame at 2 nA (kT/C on the memory gate from
        ``.noise`` and photocurrent shot noise, about 19.5 pA rms, an estimate) and the chance that
        the search ends one code off: a quarter to a third of parts with one frame a decision, under
-       1% with 32 frames at every corner. The production trim averages 32 frames a decision.
+       1% with 16 frames at tt and ss and 64 at ff. The production trim averages 64 frames a
+       decision.
      - ``model`` bench at tt, ss and ff; ``make records`` (``doc/records/model_noise.csv``)
    * - DR15
      - The trim figures' scaling was untested: deleting the ambient scaling passed every test.

@@ -227,7 +227,8 @@ Measurement
   At ss the dark frame stopped 1.7 ns into the transient with "timestep too small" on OUT, where
   the column leaves d_cosim's operating point (outputs at 0) for power-down; 5 ns bridge edges
   did not help, and Sparse runs through. The frame bench uses Sparse, the column bench KLU.
-- **Full-column runs and memory.** Each full-column run holds about 2.8 GB. The first fresh-clone
+- **Full-column runs and memory.** Each full-column run held about 2.8 GB (3.7 GB in the CI run
+  of 0252d29, read with ps, with MLC drawn; not traced further). The first fresh-clone
   run with the frame bench started twelve at once, and the kernel's OOM killer stopped the column
   bench's three. Every full-column run now takes one of five slots shared through lock files.
 - **Long integration at a hot crossing.** The crossing record on the extracted tile (``make
@@ -242,7 +243,8 @@ Measurement
   rise about ninefold from 50 to 70 C, and neither moves with process corner or supply (scratch
   decks at tt, ss, ff and fs, 1.62 and 1.98 V). Its gates reach M1's gate on poly, under the VSS
   and X lines. Added to the extracted netlist by hand, a device of 30 um raised the long figure at
-  fs, 1.62 V, 70 C to 98.05%; as drawn, see ``doc/crossings.rst``.
+  fs, 1.62 V, 70 C to 98.05%; as drawn, 97.74% (``make crossings``), and the droop at ff, 70 C
+  fell from 802 to 345 uV over 255 cycles (memorize bench).
 - **Tolerance study: no operating point at tight tolerances.** With reltol, vntol and chgtol ten
   times tighter (abstol too, or not), ngspice found no operating point for the memorize deck in
   power-down: gmin and source stepping failed, also with gminsteps and srcsteps at 100, with itl1
@@ -251,6 +253,7 @@ Measurement
   abstol at 1e-16 the trim search stopped with "timestep too small". The study now runs each
   tight deck in two steps: the operating point at the project's options, its node voltages as
   .ic, and the tight transient from them (uic). On the memorize deck at tt this moved settle_us by
-  under 0.002 us. The trim search, and the mismatch samples with abstol at 1e-16, still stop with
-  "timestep too small" at a phase edge on the trim bit source's branch, also with KLU, Gear
-  integration or pivrel 1e-5 (``signoff/pending``).
+  under 0.004 us and mismatch_sigma by 0.007 points. The judged trim sequence at both sets, and
+  the trim search and the mismatch samples with abstol at 1e-16, still stop with "timestep too
+  small" at a phase edge on the trim bit source's branch, also with KLU, Gear integration or
+  pivrel 1e-5 (``doc/tolerance.rst``, ``signoff/pending``).

@@ -110,9 +110,9 @@ unit from code 1 put the model 16 pA off at code 4 (scratch decks).
 Parameters
 ----------
 
-Each corner's parameters at its own supply and temperature, from the runs of
-``signoff sim signoff/choral.toml model --corner tt`` (and ``ss``, ``ff``) on this revision of the
-bench, extracted tile with the column blocks from their schematics. The same decks at 1.8 V, 27 C
+Each corner's parameters at its own supply and temperature, from the model bench in the
+fresh-clone CI run of ``signoff run signoff/choral.toml`` at commit 0252d29 (2026-12-22), extracted
+tile with the leakage compensator MLC, the column blocks from their schematics. The same decks at 1.8 V, 27 C
 give the parameters that the model's own search and the noise figures use.
 
 .. list-table::
@@ -123,56 +123,56 @@ give the parameters that the model's own search and the noise figures use.
      - ss
      - ff
    * - J at the end of memorize
-     - 4.929 nA
-     - 4.783 nA
+     - 4.930 nA
+     - 4.782 nA
      - 5.283 nA
    * - g_m at J + 2 nA
      - 162.5 nS
      - 172.5 nS
      - 151.0 nS
    * - C_G (G with X, switch on)
-     - 1.120 pF
-     - 1.148 pF
-     - 1.071 pF
+     - 1.132 pF
+     - 1.160 pF
+     - 1.082 pF
    * - Q_S, MS alone
-     - -1.770 fC
-     - -1.863 fC
-     - -1.620 fC
+     - -1.808 fC
+     - -1.905 fC
+     - -1.651 fC
    * - Q_F, DUMF
-     - 0.313 fC
-     - 0.332 fC
-     - 0.282 fC
+     - 0.321 fC
+     - 0.340 fC
+     - 0.289 fC
    * - Q_U, one trim unit
-     - 0.272 fC
-     - 0.297 fC
-     - 0.238 fC
+     - 0.273 fC
+     - 0.298 fC
+     - 0.239 fC
    * - ΔV_X, X from memorize to VRST
      - 518 mV
      - 419 mV
      - 670 mV
    * - k_X, G over X at connect
-     - 663 ppm
-     - 655 ppm
-     - 682 ppm
+     - 685 ppm
+     - 675 ppm
+     - 710 ppm
    * - Droop of G
-     - -0.33 V/s
-     - -0.32 V/s
-     - -3.13 V/s
+     - -0.30 V/s
+     - -0.31 V/s
+     - -1.35 V/s
    * - Move of M1's drain
-     - 4.77 mV
+     - 4.78 mV
      - 4.08 mV
-     - 6.09 mV
+     - 6.06 mV
    * - g_ds of M1
      - 1.43 nS
      - 1.57 nS
      - 1.30 nS
    * - g_J
-     - 1.6 pS
-     - 4.0 pS
-     - -0.1 pS
+     - 2.9 pS
+     - 0.9 pS
+     - -0.2 pS
    * - v_G, noise on G (estimate from .noise)
-     - 103 uV rms
-     - 98 uV rms
+     - 102 uV rms
+     - 97 uV rms
      - 112 uV rms
 
 Agreement with transistors
@@ -202,49 +202,49 @@ parameters at 1.8 V, 27 C, for which the bench runs the block decks a second tim
    * - Model's code at the corner
      - 4
      - 4
-     - 4
+     - 3
    * - Transistors' residual at 2 nA at that code
-     - -4.6 pA
-     - 3.6 pA
-     - -8.2 pA
+     - -3.3 pA
+     - 6.0 pA
+     - -16.2 pA
    * - Model's residual at 2 nA at that code
-     - -10.1 pA
-     - -3.5 pA
-     - -14.2 pA
+     - -9.4 pA
+     - 0.2 pA
+     - -20.2 pA
    * - ``agreement_pa``, at most 20 pA by the specification
-     - 5.47 pA
-     - 7.10 pA
-     - 6.00 pA
+     - 6.07 pA
+     - 5.78 pA
+     - 3.99 pA
    * - Model's step between codes
-     - 39.5 pA
-     - 44.6 pA
-     - 33.6 pA
+     - 39.2 pA
+     - 44.3 pA
+     - 33.4 pA
    * - Settling term
-     - -1.1 pA
-     - -0.8 pA
-     - -1.5 pA
+     - -1.3 pA
+     - -0.9 pA
+     - -1.7 pA
    * - Injection term
-     - 53.5 pA
-     - 51.6 pA
-     - 54.2 pA
+     - 56.8 pA
+     - 55.5 pA
+     - 56.8 pA
    * - Coupling term
-     - -55.9 pA
-     - -47.3 pA
-     - -69.0 pA
+     - -57.7 pA
+     - -48.7 pA
+     - -71.9 pA
    * - Leakage term
+     - 1.0 pA
      - 1.1 pA
-     - 1.2 pA
-     - 10.0 pA
+     - 4.3 pA
    * - Drain term
      - -6.8 pA
      - -6.4 pA
      - -7.9 pA
    * - J term
-     - -0.8 pA
-     - -1.7 pA
+     - -1.5 pA
+     - -0.4 pA
      - 0.1 pA
 
-The model sits 5 to 7 pA below the transistors at every corner, which no term explains. It is
+The model sits 4 to 6 pA below the transistors at every corner, which no term explains. It is
 about the same at 0 C and at 70 C, so it is not a leakage that grows with temperature. The terms
 at the trimmed code are small against the two that cancel (injection and coupling, about 50 pA
 each), so a few percent of error in :math:`g_m` or :math:`C_G` moves the sum by little.
@@ -282,13 +282,13 @@ The figures are at 1.8 V, 27 C on each process, where the tester decides.
      - ss
      - ff
    * - Sampled noise on G (estimate from .noise)
+     - 16.6 pA
+     - 16.5 pA
      - 16.8 pA
-     - 16.7 pA
-     - 16.9 pA
    * - Photocurrent shot noise, memorize
      - 4.8 pA
      - 4.8 pA
-     - 4.9 pA
+     - 4.8 pA
    * - Photocurrent shot noise, integrate
      - 3.3 pA
      - 3.3 pA
@@ -298,9 +298,9 @@ The figures are at 1.8 V, 27 C on each process, where the tester decides.
      - 7.9 pA
      - 8.0 pA
    * - Total, one frame (estimate)
-     - 19.5 pA
      - 19.3 pA
-     - 19.6 pA
+     - 19.2 pA
+     - 19.5 pA
 
 Trim decisions under noise (DR14)
 ---------------------------------
@@ -318,39 +318,43 @@ search. The procedure must make this rarer than 1%, and N is the smallest power 
      - ss
      - ff
    * - 1 frames
-     - 24.91%
-     - 24.88%
-     - 31.34%
+     - 23.77%
+     - 23.98%
+     - 35.41%
    * - 2 frames
-     - 16.34%
-     - 16.41%
-     - 24.84%
+     - 15.03%
+     - 15.34%
+     - 30.43%
    * - 4 frames
-     - 7.87%
-     - 8.00%
-     - 16.97%
+     - 6.79%
+     - 7.05%
+     - 23.66%
    * - 8 frames
-     - 2.33%
-     - 2.38%
-     - 8.62%
+     - 1.74%
+     - 1.86%
+     - 15.62%
    * - 16 frames
-     - 0.27%
-     - 0.27%
-     - 2.70%
+     - 0.19%
+     - 0.20%
+     - 7.30%
    * - 32 frames
-     - 0.01%
-     - 0.01%
-     - 0.32%
+     - 0.00%
+     - 0.00%
+     - 1.98%
+   * - 64 frames
+     - 0.00%
+     - 0.00%
+     - 0.23%
    * - Fewest frames under 1%
      - 16
      - 16
-     - 32
+     - 64
 
-The procedure averages 32 frames for each decision, which ff needs (0.32% off). At ff the two
-final codes are nearer to equally far from zero (+26 and -13 pA on the model at 1.8 V, 27 C,
-against +29 and -10 pA at tt), so the last choice there needs more frames. With one frame a search ends off in a quarter to a third
-of the parts. A search that ends off is one step away, which costs at most one step (34 to 45 pA)
-of residual.
+The procedure averages 64 frames for each decision, which ff needs (0.23% off). At ff the two
+final codes are nearer to equally far from zero (+24 and -14 pA on the model at 1.8 V, 27 C,
+against +30 and -9 pA at tt), so the last choice there needs more frames. With one frame a search
+ends off in a quarter to a third of the parts. A search that ends off is one step away, which
+costs at most one step (28 to 49 pA on transistors) of residual.
 
 Records
 -------
@@ -373,7 +377,7 @@ ff (the runs named above). Each table's first line names its generator.
    * - ``doc/records/model_noise.csv``
      - the noise terms and the off probability against N
 
-The model's efficiency at the transistors' code stays within 0.75 points of the transistors'
+The model's efficiency at the transistors' code stays within 0.80 points of the transistors'
 figures in the datasheet's suppression and trim table (trim bench, shown in parentheses).
 
 .. list-table::
@@ -384,39 +388,38 @@ figures in the datasheet's suppression and trim table (trim bench, shown in pare
      - ss
      - ff
    * - 1 nA, 40 cycles
-     - 98.71 (99.40)%
-     - 99.32 (99.81)%
-     - 98.31 (99.05)%
+     - 98.74 (99.49)%
+     - 99.64 (99.62)%
+     - 97.76 (98.30)%
    * - 2 nA, 40 cycles
-     - 99.50 (99.77)%
-     - 99.83 (99.82)%
-     - 99.29 (99.59)%
+     - 99.53 (99.83)%
+     - 99.99 (99.70)%
+     - 98.99 (99.19)%
    * - 3 nA, 40 cycles
-     - 99.71 (99.85)%
-     - 99.96 (99.85)%
-     - 99.56 (99.72)%
+     - 99.74 (99.90)%
+     - 99.91 (99.76)%
+     - 99.34 (99.43)%
    * - 5 nA, 40 cycles
-     - 99.86 (99.89)%
-     - 99.95 (99.89)%
-     - 99.76 (99.79)%
+     - 99.89 (99.93)%
+     - 99.86 (99.82)%
+     - 99.59 (99.59)%
    * - 1 nA, 255 cycles
-     - 99.21 (99.96)%
-     - 99.82 (99.31)%
-     - 97.31 (96.56)%
+     - 99.19 (99.99)%
+     - 99.87 (99.15)%
+     - 99.66 (99.69)%
 
-At 0.5 nA the model gives 96.9% (tt), 98.1% (ss) and 96.1% (ff), where the settling term grows
-(memorize is slower at less current). At ff the droop of G (3.1 V/s) makes the residual at 1 nA
-climb from -17 pA over 40 cycles to +27 pA over 255.
+At 0.5 nA the model gives 96.9% (tt), 98.7% (ss) and 95.0% (ff), where the settling term grows
+(memorize is slower at less current). At ff the droop of G (1.35 V/s with MLC, 3.1 V/s before)
+makes the residual at 1 nA move from -22 pA over 40 cycles to -3 pA over 255.
 
-For the spread of trimmed codes we take the mismatch row's sigma, 0.166% of 2 nA (3.3 pA, 30
+For the spread of trimmed codes we take the mismatch row's sigma, 0.1595% of 2 nA (3.19 pA, 30
 samples at tt), as an offset of the residual at every code, and search 10000 offsets (seed 1) on
-the model at 1.8 V, 27 C. The code stays at 4 in 99.8% (tt), 99.9% (ss) and 98.2% (ff) of them,
+the model at 1.8 V, 27 C. The code stays at 4 in 99.93% (tt), 99.96% (ss) and 94.63% (ff) of them,
 and moves to 3 in the rest.
 
 The plot's transistor points are read from ``build/signoff/choral/spec/values.csv`` (2 nA, from
 the trim residual row) and the trim bench's ``trim_result.json`` beside it (1, 3 and 5 nA) where a
-sign-off run has left them. The committed plot was drawn without a sign-off run in the tree, so
-it has the model's lines alone.
+sign-off run has left them. The committed plot was drawn with the CI run named above in the tree.
 
 .. image:: plots/model_efficiency.png
 

@@ -82,3 +82,62 @@ def test_sigma_is_the_sample_deviation_in_any_order():
     assert tolerance.sigma([3.0, 1.0, 2.0]) == tolerance.sigma([1.0, 2.0, 3.0]) == pytest.approx(1.0)
     with pytest.raises(tolerance.ToleranceError):
         tolerance.sigma([1.0])
+
+
+def write_search(folder, slope, log="No. of Data Rows : 401\n"):
+    """A search folder whose OUT ramps at slope (V/s) over the whole frame, with its tight log."""
+    from choral.trim import SEARCH_FRAMES
+    from choral.phases import starts
+    folder.mkdir(parents=True)
+    (folder / "tight.log").write_text(log)
+    end = starts([lit.frame for lit in SEARCH_FRAMES])[1]
+    rows = [f"{end * k / 400:.9e} {slope * end * k / 400:.9e}" for k in range(401)]
+    (folder / "trim.dat").write_text("time v(out)\n" + "\n".join(rows) + "\n")
+
+
+def test_search_moves_scale_slopes_by_the_step(tmp_path):
+    source, out = tmp_path / "source", tmp_path / "out"
+    for code, slope in ((4, -10.0), (3, 100.0), (8, -500.0)):
+        write_search(source / f"search_{code:02d}", slope)
+    (source / "command.log").write_text("code = 4\nneighbour = 3\nstep_pa = 33\n")
+    (source / "search_header.spice").write_text("* the search's header, not a run\n")
+    write_search(out / "search_04", -12.0)
+    write_search(out / "search_03", 100.0)
+    final, moves = tolerance.search_moves(source, out)
+    assert final == 4
+    by_code = {code: (value, tight) for code, value, tight in moves}
+    assert sorted(by_code) == [3, 4]
+    assert by_code[4][0] == pytest.approx(-3.0, rel=1e-6)     # 33 pA over 110 V/s
+    assert by_code[4][1] == pytest.approx(-3.6, rel=1e-6)
+    assert by_code[3][0] == pytest.approx(30.0, rel=1e-6)
+
+
+def test_search_moves_mark_a_failed_tight_run(tmp_path):
+    source, out = tmp_path / "source", tmp_path / "out"
+    for code, slope in ((4, -10.0), (3, 100.0)):
+        write_search(source / f"search_{code:02d}", slope)
+    (source / "command.log").write_text("code = 4\nneighbour = 3\nstep_pa = 33\n")
+    write_search(out / "search_03", 100.0, log="doAnalyses: TRAN:  Timestep too small\nrun simulation(s) aborted\n")
+    _, moves = tolerance.search_moves(source, out)
+    assert moves == [(3, pytest.approx(30.0), None)]
+    line = tolerance.search_lines("tight", 4, moves, {"name": "trim_residual", "max": 2})[0]
+    assert "did not run" in line and line.endswith("- no")
+
+
+def test_search_moves_fail_without_the_final_pair(tmp_path):
+    source = tmp_path / "source"
+    write_search(source / "search_04", -10.0)
+    (source / "command.log").write_text("code = 4\nneighbour = 3\nstep_pa = 33\n")
+    with pytest.raises(tolerance.ToleranceError):
+        tolerance.search_moves(source, tmp_path / "out")
+
+
+def test_search_lines_judge_the_final_code_and_the_signs():
+    spec = {"name": "trim_residual", "max": 2}
+    lines = tolerance.search_lines("tight", 4, [(4, -3.0, -3.6), (3, 30.0, -1.0), (8, -90.0, -91.0)], spec)
+    final, flipped, kept = lines
+    assert final.endswith("- yes") and "3.7" in final          # a tenth of (40 - 3) pA
+    assert flipped.endswith("- no") and "same sign" in flipped
+    assert kept.endswith("- yes")
+    too_far = tolerance.search_lines("tight", 4, [(4, -3.0, 1.0)], spec)[0]
+    assert too_far.endswith("- no")

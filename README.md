@@ -39,27 +39,27 @@ noise model.
 
 <!-- results:begin -->
 Copied by `python3 -m choral.results` from the table of `signoff run signoff/choral.toml` of
-2026-12-22, verdict SIGNOFF FAIL. Every pixel is the extracted 2x2 tile; the column blocks
+2026-12-22, verdict SIGNOFF PASS. Every pixel is the extracted 2x2 tile; the column blocks
 are simulated from their schematics, which the sign-off still calls "on the schematic". Items
 still open are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Suppression efficiency after trim, worst of 1, 2, 3 and 5 nA of ambient and of the default and the longest (255-cycle) integration, extracted tile; the code is searched once at 1.8 V, 27 C on the corner's process, as a production tester would, and judged at the corner's own supply and temperature | at least 95 | 96.559 | % | ff | 96.559 | 99.402 | met on the schematic |
-| Magnitude of the systematic residual after trim at 2 nA, as a share of the ambient, with the code searched at 1.8 V, 27 C on the corner's process | at most 2 | 0.4099 | % | ff | 0.17617 | 0.4099 | met on the schematic |
+| Suppression efficiency after trim, worst of 1, 2, 3 and 5 nA of ambient and of the default and the longest (255-cycle) integration, extracted tile; the code is searched once at 1.8 V, 27 C on the corner's process, as a production tester would, and judged at the corner's own supply and temperature | at least 95 | 98.304 | % | ff | 98.304 | 99.49 | met on the schematic |
+| Magnitude of the systematic residual after trim at 2 nA, as a share of the ambient, with the code searched at 1.8 V, 27 C on the corner's process | at most 2 | 0.81206 | % | ff | 0.16738 | 0.81206 | met on the schematic |
 | Distance of the code searched at 1.8 V, 27 C on the corner's process from either end of the 4-bit range | at least 1 | 4 | codes | tt | 4 | 4 | met on the schematic |
-| Suppression efficiency after trim at 2 nA, typical, extracted tile | at least 98.5 | 99.77 | % | tt | 99.77 | 99.77 | met on the schematic (stretch) |
-| Sigma of the residual at 2 nA after trim over mismatch samples, as a share of the ambient | at most 1.5 | 0.1664 | % | tt, sigma of 30 samples | 0.1664 | 0.1664 | met on the schematic |
-| Time for the memorized current to settle within 0.5% of a 0.5 nA ambient, from power-down through the frame's wake and precharge | at most 100 | 68.093 | us | ff | 62.259 | 68.093 | met on the schematic |
-| Wake-up from power-down until the buffer output holds the sample within 1% | at most 2 | 1.151 | us | ss | 1.0083 | 1.151 | met on the schematic |
+| Suppression efficiency after trim at 2 nA, typical, extracted tile | at least 98.5 | 99.833 | % | tt | 99.833 | 99.833 | met on the schematic (stretch) |
+| Sigma of the residual at 2 nA after trim over mismatch samples, as a share of the ambient | at most 1.5 | 0.15948 | % | tt, sigma of 30 samples | 0.15948 | 0.15948 | met on the schematic |
+| Time for the memorized current to settle within 0.5% of a 0.5 nA ambient, from power-down through the frame's wake and precharge | at most 100 | 68.768 | us | ff | 62.922 | 68.768 | met on the schematic |
+| Wake-up from power-down until the buffer output holds the sample within 1% | at most 2 | 1.1509 | us | ss | 1.0083 | 1.1509 | met on the schematic |
 | Phase margin of the buffer's follower loop into 1 pF, worst over the held sample's range (the slice has no self-biased block; the bias lines' recovery from power-down is shown by the memorize row, which starts from power-down) | at least 55 | 67.428 | deg | ff | 67.428 | 81.428 | met on the schematic |
 | Phase margin of the VRST generator's loop, worst over the loads that the column and its benches give it, idle rows' photocurrent included | at least 55 | 72.644 | deg | tt | 72.644 | 81.4 | met on the schematic |
-| Least margin between the follower output over the full integration swing and the buffer's input range | at least 0 | 261.79 | mV | ss | 261.79 | 261.79 | met on the schematic |
+| Least margin between the follower output over the full integration swing and the buffer's input range | at least 0 | 261.72 | mV | ss | 261.72 | 261.72 | met on the schematic |
 | Active supply current over a frame of the transistor-level column; the sequencer's share comes from the flow's power report and is added in the datasheet | at most 40 | 13.371 | uA | tt | 13.371 | 13.371 | met on the schematic |
-| Power-down current of the analog column from its supply | at most 1 | 0.20465 | uA | ff | 0.20465 | 0.20465 | met on the schematic |
-| Held signal of a 2 nA beam over 2 nA of memorized ambient against the same beam after a dark memorize, full column | at most 5 | 0.20836 | % | tt | 0.20836 | 0.20836 | met on the schematic |
-| The same signal error over a whole frame with the sequencer in the loop, from power-down to hold | at most 5 |  | % |  |  |  | not measured |
-| Model residual at 2 nA at the trimmed code against transistors | at most 20 | 7.0988 | pA | ss | 5.468 | 7.0988 | met on the schematic |
+| Power-down current of the analog column from its supply | at most 1 | 0.20494 | uA | ff | 0.20494 | 0.20494 | met on the schematic |
+| Held signal of a 2 nA beam over 2 nA of memorized ambient against the same beam after a dark memorize, full column | at most 5 | 0.21819 | % | tt | 0.21819 | 0.21819 | met on the schematic |
+| The same signal error over a whole frame with the sequencer in the loop, from power-down to hold | at most 5 | 0.62204 | % | ss | 0.22235 | 0.62204 | met on the schematic |
+| Model residual at 2 nA at the trimmed code against transistors | at most 20 | 6.0724 | pA | tt | 3.9877 | 6.0724 | met on the schematic |
 | Sequencer outputs that differ from the reference model | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Unknown sequencer outputs after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Frames compared with the reference model, over distinct memorize and integrate counts | at least 4 | 25 | count | tt | 25 | 25 | met |
@@ -67,25 +67,21 @@ still open are listed in `signoff/pending`.
 | Worst setup or hold slack of the sequencer at the slow corner | at least 0 | 0.6396 | ns | tt | 0.6396 | 0.6396 | met |
 | Worst setup or hold slack of the sequencer at the fast corner | at least 0 | 0.1561 | ns | tt | 0.1561 | 0.1561 | met |
 | On-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
-| Slope of INT over the top half of a full-scale beam against the bottom half, so that a J branch out of headroom cannot hide in a ratio of two clipped frames; the limit is the specification's 5% signal error | at most 5 | 0.76149 | % | ss | 0.76149 | 0.76149 | met on the schematic |
+| Slope of INT over the top half of a full-scale beam against the bottom half, so that a J branch out of headroom cannot hide in a ratio of two clipped frames; the limit is the specification's 5% signal error | at most 5 | 0.80757 | % | ss | 0.80757 | 0.80757 | met on the schematic |
 <!-- results:end -->
 
-The table is from `.ci/run` on a fresh clone of commit fd0651e: 62 min 16 s of wall time on 8
-cores, 317 min 46 s of user time. That run failed on one row: under KLU the frame bench's dark
-frame at ss stopped 1.7 ns into its transient with "timestep too small", so frame_function was
-not measured. The frame bench has run on Sparse since (commit 9de641d), as it did when its ss
-figure was taken (0.57%, `signoff sim`); its figures at every corner are in the datasheet. Every
-other row was met, the three planted faults of this configuration were caught, and
-`signoff run signoff/tile.toml` said SIGNOFF PASS: the tile is DRC clean in KLayout and Magic,
-matches its schematic in netgen, catches its planted fault, and memorizes 0.5 nA from power-down
-in at most 68.3 us (ff) on its extraction. The CI time is the frame bench's: nine frames of the
-full column with the sequencer, about 24 minutes each on one core, which share five slots
-because each holds 2.8 GB. It has not been timed on 2 cores.
+The table is from `.ci/run` on a fresh clone of commit 0252d29 with an empty HOME: 61 min 5 s of
+wall time on 8 cores, 285 min of user time. Every row was met, the three planted faults of this
+configuration were caught, and `signoff run signoff/tile.toml` said SIGNOFF PASS: the tile is DRC
+clean in KLayout and Magic, matches its schematic in netgen, catches its planted fault, and
+memorizes 0.5 nA from power-down in at most 69.0 us (ff) on its extraction. The CI time is the
+frame bench's: nine frames of the full column with the sequencer, which share five slots because
+each holds about 3.7 GB. It has not been timed on 2 cores.
 
 The datasheet (`doc/datasheet.rst`) gives every figure at every corner, and the design review
 (`doc/design_review.rst`) the cases that shaped the design. `doc/crossings.rst` is the crossing
-record on the extracted tile; `doc/tolerance.rst` is still the record of the schematic column
-before the tile (`signoff/pending`).
+record on the extracted tile, and `doc/tolerance.rst` the tolerance study on it, whose trim rows
+could not be compared (`signoff/pending`).
 
 ![A whole frame with the sequencer in the loop at tt](doc/plots/frame.png)
 
