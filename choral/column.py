@@ -40,8 +40,10 @@ SAVED = [OUT, ANODE, INT, "v(xcolumn.col)", "v(xcolumn.hold)", SUPPLY]
 RELTOL = 1e-4
 # A full-column run holds about 3.7 GB (ps during the CI run of 0252d29), and the column and
 # frame benches at three corners would start twelve of them at once, which a 24 GB machine cannot
-# hold. Every process that simulates the full column takes one of these slots first.
-FULL_COLUMN_SLOTS = 5
+# hold. Every process that simulates the full column takes one of these slots first. The
+# powerdown deck also simulates the full column but runs outside them, so four slots leave room
+# for it: with five, six runs at once were killed by the OOM killer (CI run of cd34de0).
+FULL_COLUMN_SLOTS = 4
 SLOT_FOLDER = ROOT / "build" / "full_column_slots"
 
 

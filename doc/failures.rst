@@ -230,7 +230,9 @@ Measurement
 - **Full-column runs and memory.** Each full-column run held about 2.8 GB (3.7 GB in the CI run
   of 0252d29, read with ps, with MLC drawn; not traced further). The first fresh-clone
   run with the frame bench started twelve at once, and the kernel's OOM killer stopped the column
-  bench's three. Every full-column run now takes one of five slots shared through lock files.
+  bench's three. Every full-column run now takes one of four slots shared through lock files:
+  with five slots of 3.7 GB and the powerdown deck beside them (it runs outside the slots), the
+  fresh-clone CI run of cd34de0 lost the column bench's half frame to the OOM killer.
 - **Long integration at a hot crossing.** The crossing record on the extracted tile (``make
   crossings``) read 94.60% efficiency after trim at 1 nA over 255 cycles at fs, 1.62 V, 70 C,
   below the specification's 95%. The memory gate's n+ junctions (MS's middle diffusion and the

@@ -75,8 +75,11 @@ wall time on 8 cores, 285 min of user time. Every row was met, the three planted
 configuration were caught, and `signoff run signoff/tile.toml` said SIGNOFF PASS: the tile is DRC
 clean in KLayout and Magic, matches its schematic in netgen, catches its planted fault, and
 memorizes 0.5 nA from power-down in at most 69.0 us (ff) on its extraction. The CI time is the
-frame bench's: nine frames of the full column with the sequencer, which share five slots because
-each holds about 3.7 GB. It has not been timed on 2 cores.
+frame bench's: nine frames of the full column with the sequencer, which share four slots because
+each holds about 3.7 GB. It has not been timed on 2 cores. The next fresh-clone run (cd34de0,
+which changed only documents, records and the tolerance study) lost the column bench's half frame
+to the OOM killer: five slots and the powerdown deck, which runs outside them, held six runs at
+once. The slots are now four; no CI run has been made with four.
 
 The datasheet (`doc/datasheet.rst`) gives every figure at every corner, and the design review
 (`doc/design_review.rst`) the cases that shaped the design. `doc/crossings.rst` is the crossing
