@@ -512,12 +512,14 @@ the residual at 2 nA fell from +281 to -4.4 pA/V and its temperature coefficient
 +0.21 pA/K at tt when SAMP and DUMF moved from VDD to VSAMP (schematic, before the tile was
 extracted).
 
-At the six crossings of ``doc/crossings.rst`` (skew processes at 1.62 V and both temperature ends,
+At the six crossings of ``doc/crossings.rst`` (``make crossings`` on the design of commit 0252d29,
+extracted tile; skew processes at 1.62 V and both temperature ends,
 fast and hot at low supply, slow with low R and C) the search finds code 4 everywhere, the residual
 at 2 nA is at most 0.33% (fs, 1.62 V, 0 C) and efficiency over 40 cycles is at least 99.56%. Over
 255 cycles at 1 nA it is at least 97.74% (fs, 1.62 V, 70 C), 98.36% at ff, 1.62 V, 70 C and 98.48%
 at sf, 1.62 V, 70 C. Before the leakage compensator MLC was drawn it was 94.60% at fs, 1.62 V,
-70 C, below the specification's 95% (``doc/failures.rst``).
+70 C, below the specification's 95% (the crossing record of commit 20adddd, extracted tile;
+``doc/failures.rst``).
 
 .. image:: plots/trim_codes.png
 
@@ -666,7 +668,8 @@ Sources: benches memorize, wake, buffer and vrst at each corner. The memory gate
 diffusions and gates are all on G in the VDD well, and whose junctions leak into G about half of
 what the n+ ones leak out of it, in step with temperature (the kit's models give both the same
 rise from 50 to 70 C and no dependence on process corner or supply). Without MLC the droop at ff
-was 802 uV over 255 cycles (about 3.5 pA on 1.1 pF). The trim bench's 255-cycle frame at 1 nA
+was 802 uV over 255 cycles (about 3.5 pA on 1.1 pF; memorize bench, extracted tile, CI run of
+fd0651e). The trim bench's 255-cycle frame at 1 nA
 carries it (efficiency row). How closely p+ and n+ leakage track on silicon is not known here.
 
 Swing at ss

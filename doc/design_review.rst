@@ -142,7 +142,8 @@ sequencer and was mended with it.
        about 3.5 pA, which the 255-cycle frame at ff still holds to the efficiency row. It did not
        at fs, 1.62 V, 70 C (94.60%), so MLC, a pfet whose p+ diffusions and gates are all on G in
        the VDD well, now leaks back into G about half of what the n+ diffusions leak out: the
-       droop at ff fell from 802 to 345 uV over 255 cycles (memorize bench, extracted tile).
+       droop at ff fell from 802 to 345 uV over 255 cycles (memorize bench, extracted tile, CI
+       runs of fd0651e and 0252d29), and the crossing at 94.60% reads 97.74% (``make crossings``).
      - ``trim`` bench: a 255-cycle frame at 1 nA counts in ``efficiency_min_pct``; ``make
        crossings`` for the same frame at the hot crossings
    * - DR13

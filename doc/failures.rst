@@ -244,9 +244,10 @@ Measurement
   sidewall leakage into G is -5.9e-14 A/um at 70 C against +4.3e-14 A/um for n+ out of it, both
   rise about ninefold from 50 to 70 C, and neither moves with process corner or supply (scratch
   decks at tt, ss, ff and fs, 1.62 and 1.98 V). Its gates reach M1's gate on poly, under the VSS
-  and X lines. Added to the extracted netlist by hand, a device of 30 um raised the long figure at
-  fs, 1.62 V, 70 C to 98.05%; as drawn, 97.74% (``make crossings``), and the droop at ff, 70 C
-  fell from 802 to 345 uV over 255 cycles (memorize bench).
+  and X lines. Added by hand to a scratch copy of the extracted netlist, a device of 30 um raised
+  the long figure at fs, 1.62 V, 70 C from 94.60% to 98.05% (``signoff sim`` trim at that
+  crossing on both copies); as drawn, 97.74% (``make crossings``, extracted tile), and the droop at
+  ff, 70 C fell from 802 to 345 uV over 255 cycles (memorize bench, CI run of 0252d29).
 - **Tolerance study: no operating point at tight tolerances.** With reltol, vntol and chgtol ten
   times tighter (abstol too, or not), ngspice found no operating point for the memorize deck in
   power-down: gmin and source stepping failed, also with gminsteps and srcsteps at 100, with itl1
@@ -259,3 +260,9 @@ Measurement
   the trim search and the mismatch samples with abstol at 1e-16, still stop with "timestep too
   small" at a phase edge on the trim bit source's branch, also with KLU, Gear integration or
   pivrel 1e-5 (``doc/tolerance.rst``, ``signoff/pending``).
+- **Tolerance study's own slips.** Its first run copied each bench's folder with the project's
+  table and logs in it, so a tight run that wrote nothing would have been read as the project's; the
+  copy now leaves out ``*.dat``, ``*.log`` and ``*.cmd``. Its second run stopped on
+  ``search_header.spice``, which matched the glob for search folders; only folders named
+  ``search_NN`` count now, and a search whose tight run failed is listed as not run (tests in
+  ``tests/test_tolerance.py``).

@@ -54,7 +54,7 @@ C {lab_pin.sym} -180 10 0 1 {name=l201 lab=G}
 C {lab_pin.sym} -220 40 0 0 {name=l202 lab=G}
 C {lab_pin.sym} -180 70 0 1 {name=l203 lab=G}
 C {lab_pin.sym} -180 40 0 1 {name=l204 lab=VDD}
-T {leakage compensator: 9 p+ diffusions on G (4.25 um2, 34.5 um as extracted, half on each terminal) in the VDD well leak into G about half of what the n+ diffusions leak out of it, tracking it in temperature (droop at ff, 70 C: 802 to 345 uV over 255 cycles)} -110 30 0 0 0.2 0.2 {}
+T {leakage compensator: 9 p+ diffusions on G (4.25 um2, 34.5 um as extracted, half on each terminal) in the VDD well leak into G about half of what the n+ diffusions leak out of it, tracking it in temperature (memorize bench, extracted tile: droop at ff, 70 C 802 to 345 uV over 255 cycles)} -110 30 0 0 0.2 0.2 {}
 T {SAMPLE SWITCH AND DUMMIES} 400 -480 0 0 0.4 0.4 {}
 T {MDF and MT1 to MT15 are drawn in one row of 17 shared diffusions (0.42 x 0.29), all on G, so each terminal carries 1/32 of their area and perimeter} 400 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MS W=5.8 L=0.15 nf=2 mult=1
