@@ -20,13 +20,15 @@ RCX_RULES = PDK_ROOT / "sky130A/libs.tech/openlane"
 CORNER_RULES = {"slow": "max", "fast": "min"}
 
 # ACTIVITY
-# Frames run back to back, which is the most a frame costs in supply current. A frame is
-# 122 cycles. START pulses once a frame and the counts are held. Register outputs make 274
-# transitions a frame: the 12 output changes, about 18 in the phase register, and the cycle
-# counter, which as a binary down counter averages 2 transitions a cycle.
+# Frames without SLEEP run back to back, which is the most a frame costs in supply current. A
+# frame is 122 cycles. START pulses once a frame, SLEEP and READ stay low and the counts are
+# held. Register outputs make 284 transitions a frame: the 22 output changes, about 18 in the
+# phase register, and the cycle counter, which as a binary down counter averages 2 transitions
+# a cycle. A SLEEP frame read at once is 3 cycles and 6 output changes longer, about 2% more a
+# cycle in the registers.
 FRAME_CYCLES = 122
 START_TRANSITIONS = 2
-REGISTER_TRANSITIONS = 12 + 18 + 2 * FRAME_CYCLES
+REGISTER_TRANSITIONS = 22 + 18 + 2 * FRAME_CYCLES
 
 TIMING_TCL = """\
 read_liberty {library}

@@ -10,9 +10,9 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # INPUTS
-# START and the counts are taken to come from a controller on the same clock.
+# START, SLEEP, READ and the counts are taken to come from a controller on the same clock.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
-set data_inputs [get_ports {start mem_count[*] int_count[*]}]
+set data_inputs [get_ports {start sleep read mem_count[*] int_count[*]}]
 set_input_delay -max 200 -clock clk $data_inputs
 set_input_delay -min 2 -clock clk $data_inputs
 

@@ -12,11 +12,14 @@ module sequencer #(
     parameter int CONNECT_CYCLES = 1,
     parameter int HOLD_CYCLES = 3,
     parameter int HOLD_SH_CYCLES = 1,
-    parameter int READ_CYCLES = 8
+    parameter int READ_CYCLES = 8,
+    parameter int READ_WAKE_CYCLES = 2     // OUT settles on the held sample in at most 2 us
 ) (
     input  wire logic       clk,
     input  wire logic       rst_n,
     input  wire logic       start,
+    input  wire logic       sleep,
+    input  wire logic       read,
     input  wire logic [7:0] mem_count,
     input  wire logic [7:0] int_count,
     output logic            pd,
@@ -28,17 +31,18 @@ module sequencer #(
     output logic            ph_sh,
     output logic            beam,
     output logic            busy,
-    output logic            valid
+    output logic            valid,
+    output logic            held
 );
 
     typedef enum logic [3:0] {
-        IDLE, WAKE, PRECHARGE, MEMORIZE, SAMPLE, CONNECT, INTEGRATE, HOLD, READ
+        IDLE, WAKE, PRECHARGE, MEMORIZE, SAMPLE, CONNECT, INTEGRATE, HOLD, READ, ASLEEP, READ_WAKE
     } phase_t;
 
     // outputs of one row of the frame table, in port order
-    localparam int PD = 9, RST = 8, SUB = 7, SAMP = 6, SELJ = 5, SEL = 4, SH = 3, BEAM = 2,
-                   BUSY = 1, VALID = 0;
-    localparam logic [9:0] IDLE_ROW = (10'd1 << PD) | (10'd1 << RST) | (10'd1 << SUB);
+    localparam int PD = 10, RST = 9, SUB = 8, SAMP = 7, SELJ = 6, SEL = 5, SH = 4, BEAM = 3,
+                   BUSY = 2, VALID = 1, HELD = 0;
+    localparam logic [10:0] IDLE_ROW = (11'd1 << PD) | (11'd1 << RST) | (11'd1 << SUB);
 
     // RESET RELEASE
     // RST_N clears every register at once, so the outputs take the idle row without a clock.
@@ -50,14 +54,19 @@ module sequencer #(
         else        release_q <= {release_q[0], 1'b1};
     wire logic running = release_q[1];
 
-    phase_t     phase_q, phase_d;
-    logic [7:0] left_q, left_d;       // cycles left in the phase after the present one
-    logic [7:0] mem_q, int_q;         // counts latched at the accepted START, each at least 1
-    logic [9:0] row_q, row_d;
+    phase_t      phase_q, phase_d;
+    logic [7:0]  left_q, left_d;      // cycles left in the phase after the present one
+    logic [7:0]  mem_q, int_q;        // counts latched at the accepted START, each at least 1
+    logic        sleep_q;             // SLEEP latched at the accepted START
+    logic [10:0] row_q, row_d;
 
-    // START is taken only in idle, so a START while BUSY is ignored and at least one idle cycle
-    // separates two frames.
-    wire logic accept = running && start && phase_q == IDLE;
+    // START is taken only in idle or held, so a START while BUSY is ignored and at least one
+    // powered-down cycle separates two frames. READ is taken only in held, which it leaves, so
+    // a READ held high is taken once. A START and a READ on the same edge in held start a new
+    // frame.
+    wire logic resting = phase_q == IDLE || phase_q == ASLEEP;
+    wire logic accept = running && start && resting;
+    wire logic accept_read = read && phase_q == ASLEEP && !accept;
 
     function automatic logic [7:0] at_least_one(input logic [7:0] count);
         return count == 8'd0 ? 8'd1 : count;
@@ -67,12 +76,14 @@ module sequencer #(
     always_comb begin
         phase_d = phase_q;
         left_d = left_q - 8'd1;
-        if (phase_q == IDLE) begin
+        if (accept) begin
+            phase_d = WAKE;
+            left_d = 8'(WAKE_CYCLES - 1);
+        end else if (accept_read) begin
+            phase_d = READ_WAKE;
+            left_d = 8'(READ_WAKE_CYCLES - 1);
+        end else if (resting) begin
             left_d = '0;
-            if (accept) begin
-                phase_d = WAKE;
-                left_d = 8'(WAKE_CYCLES - 1);
-            end
         end else if (left_q == 8'd0) begin
             case (phase_q)
                 WAKE:      begin phase_d = PRECHARGE; left_d = 8'(PRECHARGE_CYCLES - 1); end
@@ -81,7 +92,9 @@ module sequencer #(
                 SAMPLE:    begin phase_d = CONNECT;   left_d = 8'(CONNECT_CYCLES - 1);   end
                 CONNECT:   begin phase_d = INTEGRATE; left_d = int_q - 8'd1;              end
                 INTEGRATE: begin phase_d = HOLD;      left_d = 8'(HOLD_CYCLES - 1);      end
-                HOLD:      begin phase_d = READ;      left_d = 8'(READ_CYCLES - 1);      end
+                HOLD:      if (sleep_q) begin phase_d = ASLEEP; left_d = '0;                 end
+                           else         begin phase_d = READ;   left_d = 8'(READ_CYCLES - 1); end
+                READ_WAKE: begin phase_d = READ;      left_d = 8'(READ_CYCLES - 1);      end
                 default:   begin phase_d = IDLE;      left_d = '0;                       end
             endcase
         end
@@ -106,9 +119,11 @@ module sequencer #(
                 row_d[SH] = left_d >= 8'(HOLD_CYCLES - HOLD_SH_CYCLES);
             end
             READ:      begin row_d[RST] = 1; row_d[SUB] = 1; row_d[VALID] = 1; end
+            READ_WAKE: begin row_d[RST] = 1; row_d[SUB] = 1; end
+            ASLEEP:    begin row_d = IDLE_ROW; row_d[HELD] = 1; end
             default:   row_d = IDLE_ROW;
         endcase
-        if (phase_d != IDLE) row_d[BUSY] = 1;
+        if (phase_d != IDLE && phase_d != ASLEEP) row_d[BUSY] = 1;
     end
 
     always_ff @(posedge clk or negedge rst_n)
@@ -117,6 +132,7 @@ module sequencer #(
             left_q <= '0;
             mem_q <= 8'd1;
             int_q <= 8'd1;
+            sleep_q <= 1'b0;
             row_q <= IDLE_ROW;
         end else begin
             phase_q <= phase_d;
@@ -125,10 +141,11 @@ module sequencer #(
             if (accept) begin
                 mem_q <= at_least_one(mem_count);
                 int_q <= at_least_one(int_count);
+                sleep_q <= sleep;
             end
         end
 
-    assign {pd, ph_rst, ph_sub, ph_samp, ph_selj, ph_sel, ph_sh, beam, busy, valid} = row_q;
+    assign {pd, ph_rst, ph_sub, ph_samp, ph_selj, ph_sel, ph_sh, beam, busy, valid, held} = row_q;
 
 endmodule
 
