@@ -1,5 +1,7 @@
-PDK_ROOT ?= /opt/pdk
-PDK ?= sky130A
+# xschem, Magic and the flow read the kit's location from the environment
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+export FLOW_HOME ?= /opt/orfs/flow
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 SHELL := bash
@@ -64,8 +66,9 @@ signoff: setup netlist layout
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 
 # MAIN JOB
+# Tables and the plot go to build/frame; make datasheet is what refreshes doc/.
 frame: setup netlist layout
-	$(PYTHON) -m choral.column_frame --config $(CONFIG) --plot doc/plots/frame.png
+	$(PYTHON) -m choral.column_frame --config $(CONFIG) --plot build/frame/frame.png
 
 # DATASHEET PLOTS
 # Drawn from the last `signoff run` of choral.toml (build/signoff/choral), the frame bench's

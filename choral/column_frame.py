@@ -1,11 +1,12 @@
 """The main job: whole frames of the full column at typical with the sequencer in the loop, and a plot.
 
-    python3 -m choral.column_frame [--config signoff/choral.toml] [--plot doc/plots/frame.png]
+    python3 -m choral.column_frame [--config signoff/choral.toml] [--plot build/frame/frame.png]
 
 Runs the frame bench at tt with `signoff sim` (the trim search on the short column, then three
 frames of the full column with the extracted tile, the column blocks on their schematics and the
 sequencer in d_cosim), prints what it printed, and draws the frame with the full beam after a dark
-memorize: OUT and INT of the selected row above, the sequencer's outputs below.
+memorize: OUT and INT of the selected row above, the sequencer's outputs below. The bench's
+tables stay in its run folder under build/signoff.
 """
 
 import argparse
@@ -18,8 +19,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from .column import INT  # noqa: E402
 from .frame import OUT, SAVED  # noqa: E402
+from .full_column import INT  # noqa: E402
 from .waveform import WaveformError, read  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,7 +31,7 @@ LOGIC_TRACES = (("v(pd)", "PD"), ("v(ph_samp)", "SAMP"), ("v(beam)", "BEAM"), ("
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--config", default="signoff/choral.toml")
-    parser.add_argument("--plot", default="doc/plots/frame.png")
+    parser.add_argument("--plot", default="build/frame/frame.png")
     parser.add_argument("--reuse", action="store_true", help="plot the last run's tables without simulating")
     options = parser.parse_args(argv)
 
@@ -65,6 +66,7 @@ def main(argv=None):
     logic.set_xlim(0, microseconds[-1])
     logic.set_xlabel("Time (us), 2 nA beam after a dark memorize")
     figure.tight_layout()
+    (ROOT / options.plot).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(ROOT / options.plot)
     plt.close(figure)
     print(f"plot: {options.plot} (extracted tile, tt, from {runs[-1].relative_to(ROOT)})")

@@ -4,44 +4,49 @@
         the sign-off command bench: searches the trim code on the short column at 1.8 V, 27 C of
         the corner's process, then runs three frames of the full column (32 extracted tiles) at
         that code and at the corner's own supply and temperature, side by side. The sequencer
-        (rtl/sequencer.sv, compiled by Icarus) runs in ngspice's d_cosim between bridges with real
-        edges and drives the phase driver's inputs and PD. It prints the signal error, the held
-        steps, the search's code and the sequencer's own timing as read off its outputs.
+        runs in ngspice's d_cosim (choral/cosim.py) and drives the phase driver's inputs and
+        PD. It prints the signal error, the active supply current, the held steps, the search's
+        code and the sequencer's own timing as read off its outputs.
 
 The frames are a 2 nA beam over 2 nA of memorized ambient, a 2 nA beam after a dark memorize (full
-swing) and a 1 nA beam after a dark memorize. The beam shines while BEAM is high. OUT is read at
-the start of integration and again while VALID is high.
+swing) and a 1 nA beam after a dark memorize. Each starts from the operating point in power-down.
+The beam shines while BEAM is high. OUT is read at the start of integration and again while VALID
+is high.
 """
 
 import os
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import cosim, full_column, measure
 from .command import bench_main, print_figures
-from .column import FRAMES, INT, RELTOL, SELECTED, SUPPLY, run_full_column, side_by_side
+from .full_column import INT, RELTOL, SELECTED
 from .phases import CLOCK, CONNECT, HOLD, PRECHARGE, READ, SAMPLE, WAKE
 from .post import FIRST_READ_DELAY, HELD_READ_DELAY
 from .trim import TrimError, at_search_conditions, search_code
 from .waveform import WaveformError, read
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl" / "sequencer.sv"
+US = 1e-6
 MEM_COUNT = 60
 INT_COUNT = 40
 BUSY_CYCLES = WAKE + PRECHARGE + MEM_COUNT + SAMPLE + CONNECT + INT_COUNT + HOLD + READ
 IDLE_AMBIENT = 2e-9
-BRIDGE_EDGE = 1e-9        # sequencer output edges, as a small standard cell into a few fF
-DRIVE_OHMS = 1e3          # output resistance of that cell
-RESET_RELEASE = 9.75e-6   # RST_N rises here; START is taken on the third rising edge after it
-START_HIGH = (11.6e-6, 12.9e-6)
-FRAME_END = 135e-6
-SEQUENCER_OUTPUTS = ("pd", "ph_rst", "ph_sub", "ph_samp", "ph_selj", "ph_sel", "ph_sh", "beam", "busy", "valid")
+FRAMES = (("ambient", 2e-9, 2e-9), ("dark", 0.0, 2e-9), ("half", 0.0, 1e-9))   # name, ambient, beam
+# RST_N rises after the wrapper's first clock edge; START is taken on the third rising edge
+# after it, at 3.5 us
+RESET_RELEASE = 0.75e-6
+START_HIGH = (2.6e-6, 3.9e-6)
+STIMULUS = cosim.Stimulus(MEM_COUNT, INT_COUNT, ((RESET_RELEASE, "rst_n", 1), (START_HIGH[0], "start", 1),
+                                                 (START_HIGH[1], "start", 0)))
+SCHEDULE_END = 140e-6     # the sequencer alone is run this long; the frame ends well inside it
 OUT = "v(out)"
-SAVED = [OUT, "v(beam)", "v(valid)", "v(busy)", "v(pd)", "v(ph_samp)", INT, SUPPLY]
+SUPPLY = "i(vdda)"
+REFERENCE_BRANCH = "i(vreference_supply)"
+SAVED = [OUT, "v(beam)", "v(valid)", "v(busy)", "v(pd)", "v(ph_samp)", INT, SUPPLY, REFERENCE_BRANCH]
 LOGIC_HIGH = 0.5          # share of VDD at which a bridged output is read as switched
 
 
@@ -51,26 +56,26 @@ class FrameError(RuntimeError):
 
 # DECKS
 
-def count_bits(count):
-    """The eight bits of a count, most significant first, as the bridge's input list takes them."""
-    if not 0 <= count <= 255:
-        raise ValueError(f"count {count} does not fit eight bits")
-    return [(count >> bit) & 1 for bit in reversed(range(8))]
+def stop_time(changes):
+    """The end of the simulated frame: the sequencer's last output change, and a margin."""
+    found = cosim.edges(changes)
+    if not found:
+        raise FrameError("the sequencer's outputs never change")
+    return found[-1] + cosim.STOP_MARGIN
 
 
-def deck_text(name, ambient, beam, code, header, netlist, vvp):
+def deck_text(name, ambient, beam, code, header, netlist, vvp, changes):
     bits = [(code >> bit) & 1 for bit in range(4)]
-    levels = ["count_high" if bit else "0" for bit in count_bits(MEM_COUNT) + count_bits(INT_COUNT)]
-    count_nodes = [f"mem{bit}" for bit in reversed(range(8))] + [f"int{bit}" for bit in reversed(range(8))]
-    digital_out = " ".join(f"d_{output}" for output in SEQUENCER_OUTPUTS)
-    driven = " ".join(f"{output}_drive" for output in SEQUENCER_OUTPUTS)
     lines = [
         f"CHORAL frame: the {name} frame on the full column, sequencer in the loop, code {code}",
         f".include {header}",
-        "* reltol relaxed for the full column's operating point, as in the column bench",
+        "* reltol relaxed for the full column's operating point",
         f".option reltol={RELTOL:g}",
-        "* Sparse, not KLU: with KLU the dark frame at ss stopped 1.7 ns in, where the column leaves",
-        "* d_cosim's operating point for power-down, with \"timestep too small\" on OUT",
+        "* KLU: Sparse 1.3 gives the same time points and held steps here in about 1.2 times the time",
+        ".option klu",
+        "* At ff, Newton's method alone ran its 10000 iterations on the operating point in power-down",
+        "* (9 minutes) without converging; gmin stepping from 300 converges in about 150 more",
+        f".option itl1={full_column.OPERATING_POINT_ITERATIONS}",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'column.spice'}",
         f".include {ROOT / 'benches' / 'reference.inc'}",
@@ -81,33 +86,9 @@ def deck_text(name, ambient, beam, code, header, netlist, vvp):
         "vphoto vphoto 0 {vdd}",
         "viref iref_pin iref 0",
         "",
-        "* SEQUENCER",
-        "* d_cosim starts its outputs at 0 in the operating point, which is not the idle row, so",
-        "* RST_N holds the sequencer in reset for the first 10 us: the column spends them in",
-        "* power-down before the frame's START.",
-        "vcount_high count_high 0 {vdd}",
-        "vclk clk 0 pulse(0 {vdd} 0.5u 5n 5n 0.495u 1u)",
-        f"vrst_n rst_n 0 pwl(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + 5e-9:.9g} {{vdd}})",
-        f"vstart start 0 pwl(0 0 {START_HIGH[0]:.9g} 0 {START_HIGH[0] + 5e-9:.9g} {{vdd}}"
-        f" {START_HIGH[1]:.9g} {{vdd}} {START_HIGH[1] + 5e-9:.9g} 0)",
-        f"ainputs [clk rst_n start {' '.join(levels)}]",
-        f"+ [d_clk d_rst_n d_start {' '.join(count_nodes)}] to_logic",
-        "* One threshold: a band between two would pass 0, X, 1 to Icarus, which counts two rising edges",
-        ".model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n fall_delay=1n",
-        f"asequencer [d_clk d_rst_n d_start {' '.join(count_nodes)}] [{digital_out}] sequencer",
-        f".model sequencer d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"]",
-        f"aoutputs [{digital_out}] [{driven}] to_level",
-        f".model to_level dac_bridge out_low=0 out_high={{vdd}} t_rise={BRIDGE_EDGE:g} t_fall={BRIDGE_EDGE:g}",
     ]
-    lines += [f"r{output} {output}_drive {output} {DRIVE_OHMS:g}" for output in SEQUENCER_OUTPUTS]
-    lines += [
-        "* BUSY and VALID leave the slice",
-        "cbusy busy 0 10f",
-        "cvalid valid 0 10f",
-        "cbeam beam 0 10f",
-        "",
-        "* TRIM CODE",
-    ]
+    lines += cosim.deck_lines(STIMULUS, vvp, cosim.edges(changes))
+    lines += ["", "* TRIM CODE"]
     lines += [f"vtrim{bit} trim{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(bits)]
     lines += [
         "",
@@ -117,7 +98,7 @@ def deck_text(name, ambient, beam, code, header, netlist, vvp):
         f"cphoto{SELECTED} x{SELECTED} vdda 50f",
         f"iambient{SELECTED} vphoto x{SELECTED} {ambient:g}",
         f"gbeam{SELECTED} vphoto x{SELECTED} beam 0 {{{beam:g}/vdd}}",
-        f".tran 0.1u {FRAME_END:.9g}",
+        f".tran {full_column.MAX_STEP:g} {stop_time(changes):.9g}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -130,18 +111,12 @@ def deck_text(name, ambient, beam, code, header, netlist, vvp):
     return "\n".join(lines) + "\n"
 
 
-def compile_sequencer(folder):
-    """Compile the RTL with Icarus into the run folder; returns the path of the compiled design."""
-    vvp = Path(folder) / "sequencer.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(RTL)], capture_output=True, text=True)
-    (Path(folder) / "iverilog.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not vvp.is_file():
-        raise FrameError(f"iverilog failed on {RTL} (see {folder}/iverilog.log)")
-    return vvp
-
-
-def simulate(folder, name, ambient, beam, code, header, netlist, vvp):
-    run_full_column(Path(folder) / name, deck_text(name, ambient, beam, code, header, netlist, vvp), FrameError)
+def simulate(folder, name, ambient, beam, code, header, netlist, vvp, changes):
+    deck = deck_text(name, ambient, beam, code, header, netlist, vvp, changes)
+    try:
+        full_column.run(Path(folder) / name, deck, cosim.SPICEINIT, cosim.check_log)
+    except (full_column.FullColumnError, cosim.CosimError) as error:
+        raise FrameError(str(error)) from None
     return read_frame(Path(folder) / name)
 
 
@@ -150,6 +125,14 @@ def read_frame(run_folder):
         return read(Path(run_folder) / "frame.dat", ["time"] + SAVED)
     except WaveformError as error:
         raise FrameError(str(error)) from None
+
+
+def side_by_side(folder, code, *arguments):
+    """Tables of the three frames, each simulated in a run of its own, all at once."""
+    with ThreadPoolExecutor(max_workers=len(FRAMES)) as pool:
+        runs = {name: pool.submit(simulate, folder, name, ambient, beam, code, *arguments)
+                for name, ambient, beam in FRAMES}
+        return {name: run.result() for name, run in runs.items()}
 
 
 # FIGURES
@@ -190,6 +173,13 @@ def held_step(table, vdd):
     return measure.value_at(table["time"], table[OUT], held_at) - first
 
 
+def column_supply(table, vdd):
+    """Mean VDDA current of the column while BUSY is high, the reference's own input branch left out."""
+    busy_on, busy_off = one_window(table, "v(busy)", vdd)
+    drawn = -np.asarray(table[SUPPLY]) - np.asarray(table[REFERENCE_BRANCH])
+    return measure.mean_over(table["time"], drawn, busy_on, busy_off)
+
+
 def timing(table, vdd):
     """The sequencer's phases as its outputs show them, in clock cycles; a frame off the table fails."""
     beam_on, beam_off = one_window(table, "v(beam)", vdd)
@@ -218,13 +208,17 @@ def figures(tables, vdd):
     if missing:
         raise measure.MeasureError(f"no table for the frames {missing}")
     steps = {name: held_step(tables[name], vdd) for name, *_ in FRAMES}
+    supplies = [column_supply(tables[name], vdd) for name, *_ in FRAMES]
+    dark = tables["dark"]
     results = {
         "signal_error_pct": measure.signal_error_pct(steps["ambient"], steps["dark"], steps["half"]),
+        "active_ua": sum(supplies) / len(supplies) / US,
         "step_ambient_mv": steps["ambient"] * 1e3,
         "step_dark_mv": steps["dark"] * 1e3,
         "step_half_mv": steps["half"] * 1e3,
+        "int_top_v": measure.value_at(dark["time"], dark[INT], one_window(dark, "v(beam)", vdd)[1]),
     }
-    results.update(timing(tables["dark"], vdd))
+    results.update(timing(dark, vdd))
     return results
 
 
@@ -240,13 +234,14 @@ def bench(_options):
               file=sys.stderr)
         return 2
     try:
-        vvp = compile_sequencer(folder)
+        vvp = cosim.compile_sequencer(folder)
+        changes = cosim.schedule(folder, STIMULUS, SCHEDULE_END)
         search_header = Path(folder) / "search_header.spice"
         search_header.write_text(at_search_conditions(Path(header).read_text()))
         code, _, _ = search_code(folder, "search", search_header, netlist)
-        tables = side_by_side(simulate, folder, code, header, netlist, vvp)
+        tables = side_by_side(folder, code, header, netlist, vvp, changes)
         results = figures(tables, float(vdd))
-    except (FrameError, TrimError, measure.MeasureError) as error:
+    except (FrameError, TrimError, cosim.CosimError, measure.MeasureError) as error:
         print(f"frame bench: {error}", file=sys.stderr)
         return 1
     print_figures({"code": code} | results)

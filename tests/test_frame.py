@@ -25,7 +25,8 @@ def frame_table(slope, points_per_us=20, valid=(VALID_ON, VALID_OFF)):
     return {"time": time, frame.OUT: out, "v(beam)": logic(time, BEAM_ON, BEAM_OFF),
             "v(valid)": logic(time, *valid), "v(busy)": logic(time, BUSY_ON, BUSY_OFF),
             "v(pd)": VDD - logic(time, BUSY_ON, BUSY_OFF), "v(ph_samp)": logic(time, SAMP_ON, SAMP_OFF),
-            frame.INT: out + 0.6, frame.SUPPLY: np.full_like(time, -14e-6)}
+            frame.INT: out + 0.6, frame.SUPPLY: np.full_like(time, -14e-6) - 1e-6 * (time > BUSY_ON),
+            frame.REFERENCE_BRANCH: np.full_like(time, 1e-6)}
 
 
 def test_held_step_is_read_while_valid():
@@ -48,6 +49,14 @@ def test_signal_error_and_timing():
     assert figures["read_cycles"] == pytest.approx(8, abs=0.01)
     assert figures["busy_cycles"] == pytest.approx(121, abs=0.01)
     assert figures["samp_cycles"] == pytest.approx(62, abs=0.01)
+    # 15 uA from VDDA while BUSY is high, 1 uA of it the reference's own input branch
+    assert figures["active_ua"] == pytest.approx(14.0, rel=1e-3)
+
+
+def test_the_supply_is_averaged_over_busy_alone():
+    table = frame_table(6000)
+    table[frame.SUPPLY] = np.where((table["time"] > BUSY_ON) & (table["time"] < BUSY_OFF), -21e-6, -1e-3)
+    assert frame.column_supply(table, VDD) == pytest.approx(20e-6, rel=1e-2)
 
 
 def test_valid_that_ends_before_busy_fails():
@@ -82,21 +91,17 @@ def test_windows_find_each_stretch_in_order():
         frame.one_window({"time": time, "v(beam)": np.zeros_like(time)}, "v(beam)", VDD)
 
 
-def test_count_bits_are_most_significant_first():
-    assert frame.count_bits(60) == [0, 0, 1, 1, 1, 1, 0, 0]
-    assert frame.count_bits(1) == [0, 0, 0, 0, 0, 0, 0, 1]
-    with pytest.raises(ValueError):
-        frame.count_bits(256)
-
-
-def test_the_deck_takes_the_counts_and_the_code():
-    text = frame.deck_text("dark", 0.0, 2e-9, 5, "header.spice", "cells.spice", "sequencer.vvp")
+def test_the_deck_takes_the_code_the_light_and_the_sequencer_edges():
+    changes = [(0.0, {name: 0 for name in frame.cosim.OUTPUTS}), (3.5e-6, {name: 1 for name in frame.cosim.OUTPUTS}),
+               (124.5e-6, {name: 0 for name in frame.cosim.OUTPUTS})]
+    text = frame.deck_text("dark", 0.0, 2e-9, 5, "header.spice", "cells.spice", "sequencer.vvp", changes)
     assert "vtrim0 trim0 0 {1*vdd}" in text and "vtrim1 trim1 0 {0*vdd}" in text
     assert "vtrim2 trim2 0 {1*vdd}" in text and "vtrim3 trim3 0 {0*vdd}" in text
-    levels = text.split("ainputs [clk rst_n start ")[1].split("]")[0].split()
-    expected = ["count_high" if bit else "0" for bit in frame.count_bits(frame.MEM_COUNT) + frame.count_bits(frame.INT_COUNT)]
-    assert levels == expected
     assert f"gbeam{frame.SELECTED} vphoto x{frame.SELECTED} beam 0 {{2e-09/vdd}}" in text
+    assert "vedges edges 0 pwl(0 0 3.5e-06 0 0.0001245 0)" in text
+    assert ".tran 0.1u 0.0001247\n" in text
+    with pytest.raises(frame.FrameError):
+        frame.stop_time(changes[:1])
 
 
 def test_a_missing_or_garbled_table_fails(tmp_path):
