@@ -9,7 +9,7 @@ CONFIG := signoff/choral.toml
 CELLS := pixel pixel_tile phase_driver column_bias column_load sample_hold buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist layout extract layout-plot test signoff frame datasheet trim tolerance crossings clean
+.PHONY: all setup netlist layout extract layout-plot test signoff frame datasheet trim tolerance crossings coefficients clean
 
 all: netlist
 
@@ -85,6 +85,9 @@ tolerance: setup netlist layout
 
 crossings: setup netlist layout
 	$(PYTHON) -m choral.crossings --workers 6 --out doc/crossings.rst
+
+coefficients: setup netlist extract
+	$(PYTHON) -m choral.coefficients --corner tt --workers 3 --out doc/records/coefficients.csv
 
 # the parameter file is collected from the model bench at tt, ss and ff (python3 -m choral.model collect)
 records: setup

@@ -37,7 +37,7 @@ echo "phase_margin_bottom_deg = $&phase_margin_bottom_deg"
 
 alter vinp dc = 0.5
 op
-let supply_ua = -i(vdda)*1e6
+let supply_ua = (-i(vdda) - i(vreference_supply))*1e6
 echo "supply_ua = $&supply_ua"
 ac dec 50 1 1g
 let loop_db = db(-v(out)/v(inn))

@@ -36,8 +36,8 @@ iphoto63 vphoto x63 {idle_ambient}
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vdda) i(viref)
+save i(vdda) i(viref) i(vreference_supply)
 run
-wrdata powerdown.dat i(vdda) i(viref)
+wrdata powerdown.dat i(vdda) i(viref) i(vreference_supply)
 .endc
 .end

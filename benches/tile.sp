@@ -18,8 +18,8 @@ vpd pd_source 0 pwl(0 {vdd} {t_wake} {vdd} {t_wake+t_edge} 0)
 rpd pd_source pd 1k
 
 * REFERENCE
-* a pfet mirror output from VDDA into each column's IREF, as in the column benches
-vreference_supply reference_supply 0 {vdd}
+* a pfet mirror from VDDA into each column's IREF, as in the column benches
+vreference_supply vdda reference_supply 0
 ireference reference_gate 0 1u
 xreference_in reference_gate reference_gate reference_supply reference_supply sky130_fd_pr__pfet_01v8
 + W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -45,6 +45,7 @@ DROOP_CYCLES = 255
 WAKE_BAND = 0.01
 WAKE_OUT_SPAN = 15e-6      # the output's own final value is read this long after wake
 LINE_BAND = 1e-3
+REFERENCE_BRANCH = "i(vreference_supply)"   # ammeter between VDDA and the reference's input branch
 BIAS_LINES = {"vbp": "v(xbias.vbp)", "ib": "v(ib)", "vbc": "v(vbc)", "vcn": "v(vcn)",
               "vtrim": "v(vtrim)", "vrst": "v(vrst)"}
 
@@ -178,12 +179,22 @@ def integration_slope(time, signal, index, frame=Frame()):
 
 
 def powerdown(folder):
-    table = read(folder / "powerdown.dat", ["time", "i(vdda)", "i(viref)"])
+    table = read(folder / "powerdown.dat", ["time", "i(vdda)", "i(viref)", REFERENCE_BRANCH])
     time = table["time"]
     start, stop = POWERDOWN["t_end"] - 10 * US, POWERDOWN["t_end"]
     supply = -measure.mean_over(time, table["i(vdda)"], start, stop)
+    branch = measure.mean_over(time, table[REFERENCE_BRANCH], start, stop)
     reference = -measure.mean_over(time, table["i(viref)"], start, stop)
-    return {"current_ua": supply / US, "vdda_na": supply * 1e9, "iref_na": reference * 1e9}
+    column = column_supply(supply, branch)
+    return {"current_ua": column / US, "vdda_na": supply * 1e9, "reference_branch_na": branch * 1e9,
+            "iref_na": reference * 1e9}
+
+
+def column_supply(supply, branch):
+    """The column's own VDDA current: the supply's less the reference's input branch, which VDDA also feeds."""
+    if not branch > 0:
+        raise measure.MeasureError(f"the reference's input branch draws {branch:g} A from VDDA, not a positive current")
+    return supply - branch
 
 
 def mismatch(folder):

@@ -91,6 +91,20 @@ def code_margin(code):
     return min(code, TOP_CODE - code)
 
 
+def recorded_code(corner, record=ROOT / "spice" / "trim_codes.spice"):
+    """The code that make trim recorded for a corner's process."""
+    record = Path(record)
+    if not record.is_file():
+        raise TrimError(f"{record}: no trim record")
+    found = re.findall(rf"\btrim_code_{re.escape(corner)}=(\d+)\b", record.read_text())
+    if len(found) != 1:
+        raise TrimError(f"{record} holds {len(found)} codes for corner {corner}")
+    code = int(found[0])
+    if code > TOP_CODE:
+        raise TrimError(f"{record}: code {code} for corner {corner} is beyond {TOP_CODE}")
+    return code
+
+
 # FIGURES
 
 def judged_figures(slopes, frames=JUDGED_FRAMES):
@@ -145,7 +159,12 @@ def photocurrent_pwl(frames):
     return " ".join(f"{time:.9g} {current:.6g}" for time, current in points)
 
 
-def deck_text(code, frames, header, netlist):
+SUPPLIES = ("vdda vdda 0 {vdd}", "vphoto vphoto 0 {vdd}")
+
+
+def deck_text(code, frames, header, netlist, supplies=SUPPLIES):
+    """The short column at one code through a sequence of frames; supplies are the source lines
+    of VDDA and the photodiode rail."""
     bits = [(code >> bit) & 1 for bit in range(BITS)]
     _, end = starts([lit.frame for lit in frames])
     lines = [
@@ -156,8 +175,7 @@ def deck_text(code, frames, header, netlist):
         f".include {ROOT / 'benches' / 'reference.inc'}",
         f".include {ROOT / 'benches' / 'idle_short.inc'}",
         f".param idle_ambient={IDLE_AMBIENT:g}",
-        "vdda vdda 0 {vdd}",
-        "vphoto vphoto 0 {vdd}",
+        *supplies,
         sources_text([lit.frame for lit in frames]).rstrip("\n"),
     ]
     lines += [f"vtrim{bit} trim{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(bits)]
@@ -199,11 +217,11 @@ def frame_slopes(time, signal, frames):
     return slopes
 
 
-def simulate(folder, name, code, frames, header, netlist):
+def simulate(folder, name, code, frames, header, netlist, supplies=SUPPLIES):
     """Run one deck and return the integration slope of each frame, in V/s."""
     run_folder = Path(folder) / name
     run_folder.mkdir(parents=True, exist_ok=True)
-    (run_folder / "deck.sp").write_text(deck_text(code, frames, header, netlist))
+    (run_folder / "deck.sp").write_text(deck_text(code, frames, header, netlist, supplies))
     (run_folder / ".spiceinit").write_text(SPICEINIT)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_folder,
                             capture_output=True, text=True)

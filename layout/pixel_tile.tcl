@@ -20,6 +20,7 @@ set line_pitch 0.48
 set strap_width 0.4       ;# metal4 straps joining the two columns
 set strap_pitch 0.8
 set finger_pitch 0.48     ;# the generator's pitch for L 0.15 fingers
+set nwell_space 1.27      ;# n-well to n-well
 
 # memory row and CMEM, measured from the tile centre corner
 if {$ms_fingers < 2 || $ms_fingers % 2} {
@@ -211,26 +212,36 @@ mos MSUB sky130_fd_pr__pfet_01v8 1 0.15 4.6 $msub_y top
 mos MRST sky130_fd_pr__nfet_01v8_lvt 1 0.35 4.6 $mrst_y bottom
 mos MSEL sky130_fd_pr__nfet_01v8 1 0.15 2.0 $mread_y bottom
 mos MSF sky130_fd_pr__nfet_01v8_lvt 1 0.5 4.6 $mread_y top
-rect nwell 0.3 [expr {$msub_y - 1.2}] 6.3 [expr {$mjs_y + 1.3}]
+set j_well_top [expr {$mjs_y + 1.0}]
+rect nwell 0.3 [expr {$msub_y - 1.2}] 6.3 $j_well_top
 
-# MLC, the leakage compensator: p+ diffusions on G in the VDD well above the J path, level with
-# the memory row. Their junction leakage into G cancels part of the n+ leakage out of it. The
-# gates share one poly bar that runs under the VSS and X lines to the gate of M1, so G needs no
-# metal here and crosses X only on poly.
+# MLC, the leakage compensator: p+ diffusions on G above the J path, in an n-well of its own
+# tied to VCN. Their junction leakage into G cancels part of the n+ leakage out of it. VCN is
+# held from ground and stays above G at every corner, so the well does not carry VDDA onto the
+# held gate as the VDD well did. MLC sits just above the memory row, one n-well spacing clear
+# of the J path's well. The gates share one poly bar that steps down beside MLC and runs under
+# the VSS and X lines to the gate of M1, so G needs no metal here and crosses X only on poly.
 set mlc_fingers 8
 set mlc_x 3.95
-mos MLC sky130_fd_pr__pfet_01v8 1 0.15 $mlc_x $memory_y bottom nf $mlc_fingers min_allc 0 \
+set mlc_y [expr {max($memory_y, ceil(($j_well_top + $nwell_space + 1.0) * 20.0) / 20.0)}]
+mos MLC sky130_fd_pr__pfet_01v8 1 0.15 $mlc_x $mlc_y bottom nf $mlc_fingers min_allc 0 \
     viasrc 0 viadrn 0
-rect nwell 0.3 [expr {$mjs_y + 1.3}] 6.3 [expr {$memory_y + 0.8}]
 set mlc_first [expr {$mlc_x - $mlc_fingers * $finger_pitch / 2.0}]
 set mlc_last [expr {$mlc_x + $mlc_fingers * $finger_pitch / 2.0}]
 set mlc_join_x [expr {$mlc_first - 0.45}]
-hwire poly [dev MLC pad] [expr {$mlc_first + 0.075}] [expr {[dev M1 left] + 0.4}] 0.33
+set mlc_drop_x [expr {$mlc_last + 0.43}]
+set gate_bar_y [expr {$memory_y - 0.82}]
+hwire poly [dev MLC pad] [expr {$mlc_first + 0.075}] [expr {$mlc_drop_x + 0.165}] 0.33
+vwire poly $mlc_drop_x [expr {$gate_bar_y - 0.165}] [expr {[dev MLC pad] + 0.165}] 0.33
+hwire poly $gate_bar_y [expr {$mlc_drop_x - 0.165}] [expr {[dev M1 left] + 0.4}] 0.33
 hwire locali [dev MLC pad] $mlc_join_x [expr {$mlc_last - 0.075}] 0.17
 # the generator's metal1 pads on each gate contact are under minimum area, so a bar joins them
 hwire metal1 [dev MLC pad] [expr {$mlc_first + 0.095}] [expr {$mlc_last - 0.095}] 0.23
-hwire locali $memory_y $mlc_join_x [expr {$mlc_last + 0.085}] 0.3
-vwire locali $mlc_join_x [expr {[dev MLC pad] - 0.085}] [expr {$memory_y + 0.15}] 0.17
+hwire locali $mlc_y $mlc_join_x [expr {$mlc_last + 0.085}] 0.3
+vwire locali $mlc_join_x [expr {[dev MLC pad] - 0.085}] [expr {$mlc_y + 0.15}] 0.17
+# the well reaches left to its tap, which joins the VCN line to the cascode gate
+set mlc_tap_x 0.95
+rect nwell [expr {$mlc_tap_x - 0.45}] [expr {$mlc_y - 1.0}] [expr {$mlc_last + 0.325}] [expr {$mlc_y + 0.81}]
 
 # CINT over the memory, its bottom plate joined to the VSS stripe
 set cint_left 5.9
@@ -334,11 +345,13 @@ hwire metal2 $mjc_y [dev MJC right] $spine_x 0.28
 via1 [dev MSUB right] $msub_y
 hwire metal2 $msub_y [dev MSUB right] $spine_x 0.28
 
-# VCN to the cascode gate
+# VCN to the cascode gate and MLC's well tap
 set vcn_y [dev M2 pad]
 via1 $m2_x $vcn_y
-hwire metal2 $vcn_y [stripe VCN] $m2_x 0.28
+hwire metal2 $vcn_y [expr {$mlc_tap_x - 0.16}] $m2_x 0.28
 via2 [stripe VCN] $vcn_y
+ntap $mlc_tap_x $vcn_y
+via1 $mlc_tap_x $vcn_y
 
 # VSS: M1 source and the row tap to the CMEM ring, the ring to the stripe
 set ring_join_y [expr {$cmem_ring_top - 0.085}]

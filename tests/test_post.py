@@ -98,12 +98,31 @@ def test_wake_fails_without_a_bias_line(tmp_path):
 
 
 def test_powerdown_currents_keep_their_signs(tmp_path):
+    # VDDA feeds 0.43 uA of column and the reference's 1 uA input branch
     time = np.linspace(0, post.POWERDOWN["t_end"], 601)
-    write_table(tmp_path / "powerdown.dat", ["time", "i(vdda)", "i(viref)"],
-                [time, np.full_like(time, -0.43e-6), np.full_like(time, -2e-9)])
+    write_table(tmp_path / "powerdown.dat", ["time", "i(vdda)", "i(viref)", post.REFERENCE_BRANCH],
+                [time, np.full_like(time, -1.43e-6), np.full_like(time, -2e-9), np.full_like(time, 1e-6)])
     figures = post.powerdown(tmp_path)
     assert figures["current_ua"] == pytest.approx(0.43)
+    assert figures["reference_branch_na"] == pytest.approx(1000.0)
     assert figures["iref_na"] == pytest.approx(2.0)
+
+
+def test_powerdown_refuses_a_reference_branch_of_the_wrong_sign(tmp_path):
+    # an ammeter turned round would add the branch to the column's current instead
+    time = np.linspace(0, post.POWERDOWN["t_end"], 601)
+    write_table(tmp_path / "powerdown.dat", ["time", "i(vdda)", "i(viref)", post.REFERENCE_BRANCH],
+                [time, np.full_like(time, -1.43e-6), np.full_like(time, -2e-9), np.full_like(time, -1e-6)])
+    with pytest.raises(post.measure.MeasureError):
+        post.powerdown(tmp_path)
+
+
+def test_powerdown_fails_without_the_reference_branch(tmp_path):
+    time = np.linspace(0, post.POWERDOWN["t_end"], 601)
+    write_table(tmp_path / "powerdown.dat", ["time", "i(vdda)", "i(viref)"],
+                [time, np.full_like(time, -1.43e-6), np.full_like(time, -2e-9)])
+    with pytest.raises(WaveformError):
+        post.powerdown(tmp_path)
 
 
 def test_post_fails_on_a_missing_table(tmp_path, capsys):
@@ -192,9 +211,11 @@ def test_powerdown_averages_only_the_powered_down_window(tmp_path):
     # active part would read several uA
     timing = post.POWERDOWN
     time = np.linspace(0, timing["t_end"], 60001)
-    supply = np.where(time < timing["t_down"], -20e-6, -0.3e-6)
+    supply = np.where(time < timing["t_down"], -21e-6, -1.3e-6)
     reference = np.where(time < timing["t_down"], -1e-6, -2e-9)
-    write_table(tmp_path / "powerdown.dat", ["time", "i(vdda)", "i(viref)"], [time, supply, reference])
+    branch = np.full_like(time, 1e-6)
+    write_table(tmp_path / "powerdown.dat", ["time", "i(vdda)", "i(viref)", post.REFERENCE_BRANCH],
+                [time, supply, reference, branch])
     figures = post.powerdown(tmp_path)
     assert figures["current_ua"] == pytest.approx(0.3, rel=1e-6)
     assert figures["iref_na"] == pytest.approx(2.0, rel=1e-6)

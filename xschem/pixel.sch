@@ -53,7 +53,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 10 0 1 {name=l201 lab=G}
 C {lab_pin.sym} -220 40 0 0 {name=l202 lab=G}
 C {lab_pin.sym} -180 70 0 1 {name=l203 lab=G}
-C {lab_pin.sym} -180 40 0 1 {name=l204 lab=VDD}
+C {lab_pin.sym} -180 40 0 1 {name=l204 lab=VCN}
 T {leakage compensator: 9 p+ diffusions on G (4.25 um2, 34.5 um as extracted, half on each terminal) in the VDD well leak into G about half of what the n+ diffusions leak out of it, tracking it in temperature (memorize bench, extracted tile: droop at ff, 70 C 802 to 345 uV over 255 cycles)} -110 30 0 0 0.2 0.2 {}
 T {SAMPLE SWITCH AND DUMMIES} 400 -480 0 0 0.4 0.4 {}
 T {MDF and MT1 to MT15 are drawn in one row of 17 shared diffusions (0.42 x 0.29), all on G, so each terminal carries 1/32 of their area and perimeter} 400 230 0 0 0.2 0.2 {}
