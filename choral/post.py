@@ -13,6 +13,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import measure
 from .phases import Frame
 from .waveform import WaveformError, read
@@ -25,7 +27,11 @@ INTEGRATION = "v(xtile.xpixel_10_int)"
 MEMORIZE = {"t_wake": 1e-6, "t_pre": 7e-6, "t_mem": 9e-6, "t_step": 159e-6, "t_samp": 259e-6,
             "t_conn": 260e-6, "t_end": 517e-6}
 WAKE = {"t_shoff": 20e-6, "t_seloff": 22e-6, "t_down": 25e-6, "t_wake": 1025e-6, "t_pre": 1031e-6,
-        "t_end": 1065e-6}
+        "t_end": 1065e-6, "t_frame_pre": 1070e-6, "t_frame_mem": 1072e-6, "t_frame_samp": 1132e-6,
+        "t_frame_conn": 1133e-6, "t_frame_int": 1134e-6, "t_frame_hold": 1174e-6, "t_shoff_top": 1175e-6,
+        "t_seloff_top": 1177e-6, "t_down_top": 1180e-6, "t_wake_top": 2180e-6, "t_pre_top": 2186e-6,
+        "t_end_top": 2200e-6}
+WAKE_HOLDS = {"reset": ("t_down", "t_wake", "t_end"), "top": ("t_down_top", "t_wake_top", "t_end_top")}
 POWERDOWN = {"t_down": 10e-6, "t_end": 60e-6}
 TILE = {"t_mem": 9e-6, "t_step": 159e-6, "t_end": 259e-6}
 TILE_TABLES = {"tile_row0.dat": ("00", "01"), "tile_row1.dat": ("10", "11")}
@@ -101,25 +107,44 @@ def tile(folder):
     return figures
 
 
+def record_until(time, end, *signals):
+    """The record up to the first point at or after end; signals are cut to the same span."""
+    stop = int(np.searchsorted(time, end)) + 1
+    return (time[:stop],) + tuple(signal[:stop] for signal in signals)
+
+
+def held_wake(time, out, hold, down, wake, end):
+    """Settling, droop and hold dip of one sample held over a power-down from down to wake."""
+    held = measure.value_at(time, out, down - 1 * US)
+    after = measure.value_at(time, out, wake + WAKE_OUT_SPAN)
+    span, span_out = record_until(time, end, out)
+    settle = measure.settle_time(span, span_out, held, WAKE_BAND * abs(held), wake)
+    # HOLD dips while the buffer's tail collapses and comes back at wake, so the droop is
+    # taken from the settled output, not from HOLD inside the power-down
+    hold_dip = measure.value_at(time, hold, wake) - measure.value_at(time, hold, down - 1 * US)
+    return {"settle_us": settle / US, "held_v": held, "droop_pct": 100.0 * (after - held) / held,
+            "hold_dip_mv": hold_dip * 1e3}
+
+
 def wake(folder):
     table = read(folder / "wake.dat", ["time", "v(out)", "v(hold)"] + list(BIAS_LINES.values()))
     time, out, hold = table["time"], table["v(out)"], table["v(hold)"]
-    before = measure.value_at(time, out, WAKE["t_down"] - 1 * US)
-    after = measure.value_at(time, out, WAKE["t_wake"] + WAKE_OUT_SPAN)
-    settle = measure.settle_time(time, out, before, WAKE_BAND * abs(before), WAKE["t_wake"])
-    # HOLD dips while the buffer's tail collapses and comes back at wake, so the droop is
-    # taken from the settled output, not from HOLD inside the power-down
-    hold_dip = measure.value_at(time, hold, WAKE["t_wake"]) - measure.value_at(time, hold, WAKE["t_down"] - 1 * US)
-    figures = {
-        "settle_us": settle / US,
-        "held_v": before,
-        "droop_pct": 100.0 * (after - before) / before,
-        "hold_dip_mv": hold_dip * 1e3,
-    }
+    if time[-1] < WAKE["t_end_top"] * (1 - 1e-9):
+        raise measure.MeasureError(f"the record ends at {time[-1]:g} s, before {WAKE['t_end_top']:g} s")
+
+    samples = {name: held_wake(time, out, hold, *(WAKE[instant] for instant in instants))
+               for name, instants in WAKE_HOLDS.items()}
+    figures = {"settle_us": measure.worst([sample["settle_us"] for sample in samples.values()], "max")}
+    for quantity in ("settle_us", "held_v", "droop_pct", "hold_dip_mv"):
+        stem, unit = quantity.rsplit("_", 1)
+        for name, sample in samples.items():
+            figures[f"{stem}_{name}_{unit}"] = sample[quantity]
+
+    # bias lines after the first wake, before the frame that follows it
     for name, column in BIAS_LINES.items():
-        line = table[column]
-        final = measure.value_at(time, line, WAKE["t_end"])
-        figures[f"{name}_recover_us"] = measure.settle_time(time, line, final, LINE_BAND, WAKE["t_wake"]) / US
+        span, line = record_until(time, WAKE["t_end"], table[column])
+        final = measure.value_at(span, line, WAKE["t_end"])
+        figures[f"{name}_recover_us"] = measure.settle_time(span, line, final, LINE_BAND, WAKE["t_wake"]) / US
     return figures
 
 

@@ -55,46 +55,114 @@ def test_memorize_fails_without_the_j_line(tmp_path):
     assert post.main(["memorize", "--folder", str(tmp_path)]) == 1
 
 
-def wake_table(tmp_path, lines):
+WAKE_NAMES = ("reset", "top")
+
+
+def wake_table(path, taus=(0.2e-6, 0.3e-6), levels=(0.35, 0.65), lines=None):
+    """Both held samples: each droops by 1 mV over its power-down, OUT sits at 0 V in power-down
+    and rises to the drooped sample with its own time constant after wake."""
     timing = post.WAKE
-    time = np.linspace(0, timing["t_end"], 400001)
-    hold = np.where(time < timing["t_down"], 0.35, 0.35 - 1e-3 * (time - timing["t_down"]) / 1e-3)
-    out = np.where(time < timing["t_down"], 0.35, 0.0)
-    waking = time >= timing["t_wake"]
-    out[waking] = hold[waking] * (1 - np.exp(-(time[waking] - timing["t_wake"]) / 0.2e-6))
+
+    def dense(start, stop):
+        return np.linspace(start, stop, int((stop - start) / 2.5e-9) + 1)
+
+    time = np.unique(np.concatenate([np.linspace(0, timing["t_end_top"], 2201),
+                                     dense(timing["t_wake"], timing["t_end"]),
+                                     dense(timing["t_wake_top"], timing["t_end_top"])]))
+    hold, out = np.zeros_like(time), np.zeros_like(time)
+    for name, tau, level in zip(WAKE_NAMES, taus, levels):
+        down, wake, _ = (timing[instant] for instant in post.WAKE_HOLDS[name])
+        span = time < timing["t_frame_int"] if name == "reset" else time >= timing["t_frame_int"]
+        drooped = level - 1e-3 * np.clip((time - down) / (wake - down), 0, 1)
+        settling = drooped * (1 - np.exp(-np.clip(time - wake, 0, None) / tau))
+        hold[span] = drooped[span]
+        out[span] = np.where(time < down, level, np.where(time < wake, 0.0, settling))[span]
     columns = {"v(out)": out, "v(hold)": hold, "v(col)": out, "i(vdda)": out}
     for name, column in post.BIAS_LINES.items():
-        columns[column] = lines(name, time)
-    write_table(tmp_path / "wake.dat", ["time"] + list(columns), [time] + list(columns.values()))
+        columns[column] = lines(name, time) if lines else np.full_like(time, 0.9)
+    write_table(path, ["time"] + list(columns), [time] + list(columns.values()))
 
 
-def test_wake_settling_and_droop(tmp_path):
-    wake_table(tmp_path, lambda name, time: np.full_like(time, 0.9))
+def wake_settle_us(tau, level):
+    """Time for 0 V to rise within 1% of level towards the level less 1 mV."""
+    final = level - 1e-3
+    return tau * np.log(final / (final - 0.99 * level)) * 1e6
+
+
+def test_wake_settling_and_droop_of_each_sample(tmp_path):
+    wake_table(tmp_path / "wake.dat")
     figures = post.wake(tmp_path)
-    # settles to 0.349 V; the 1% band of 0.35 V is then 2.5 mV on the near side
-    assert figures["settle_us"] == pytest.approx(0.2 * np.log(0.349 / 2.5e-3), rel=5e-3)
-    assert figures["droop_pct"] == pytest.approx(-100 * (1e-3 + 15e-6 * 1e-3 / 1e-3) / 0.35, rel=2e-2)
-    assert figures["hold_dip_mv"] == pytest.approx(-1.0, rel=1e-3)
+    for name, tau, level in zip(WAKE_NAMES, (0.2e-6, 0.3e-6), (0.35, 0.65)):
+        assert figures[f"settle_{name}_us"] == pytest.approx(wake_settle_us(tau, level), rel=5e-3), name
+        assert figures[f"held_{name}_v"] == pytest.approx(level, rel=1e-6), name
+        assert figures[f"droop_{name}_pct"] == pytest.approx(-100 * 1e-3 / level, rel=1e-3), name
+        assert figures[f"hold_dip_{name}_mv"] == pytest.approx(-1.0, rel=1e-3), name
+
+
+@pytest.mark.parametrize("taus", [(0.2e-6, 0.3e-6), (0.3e-6, 0.2e-6)])
+def test_wake_takes_the_slower_sample(tmp_path, taus):
+    wake_table(tmp_path / "wake.dat", taus=taus)
+    figures = post.wake(tmp_path)
+    expected = max(wake_settle_us(tau, level) for tau, level in zip(taus, (0.35, 0.65)))
+    assert figures["settle_us"] == pytest.approx(expected, rel=5e-3)
+    assert figures["settle_us"] == max(figures["settle_reset_us"], figures["settle_top_us"])
 
 
 def test_wake_recovery_of_each_bias_line(tmp_path):
-    # each line falls from VDD towards 0.9 V with its own time constant after wake
+    # each line falls from VDD towards 0.9 V with its own time constant after the first wake; the
+    # frame that follows moves it again, which must not count
     taus = {name: (index + 1) * 0.5e-6 for index, name in enumerate(post.BIAS_LINES)}
 
     def line(name, time):
         since = np.clip(time - post.WAKE["t_wake"], 0, None)
-        return 0.9 + 0.9 * np.exp(-since / taus[name])
+        return np.where(time < post.WAKE["t_frame_pre"], 0.9 + 0.9 * np.exp(-since / taus[name]), 0.95)
 
-    wake_table(tmp_path, line)
+    wake_table(tmp_path / "wake.dat", lines=line)
     figures = post.wake(tmp_path)
     for name, tau in taus.items():
         assert figures[f"{name}_recover_us"] == pytest.approx(tau * np.log(0.9 / 1e-3) * 1e6, rel=2e-3), name
 
 
 def test_wake_fails_without_a_bias_line(tmp_path):
-    time = np.linspace(0, post.WAKE["t_end"], 1001)
+    time = np.linspace(0, post.WAKE["t_end_top"], 1001)
     write_table(tmp_path / "wake.dat", ["time", "v(out)", "v(hold)"], [time, time, time])
+    with pytest.raises(WaveformError, match="missing"):
+        post.wake(tmp_path)
+
+
+def test_wake_fails_on_a_record_cut_before_the_second_wake(tmp_path):
+    wake_table(tmp_path / "full.dat")
+    rows = (tmp_path / "full.dat").read_text().splitlines()
+    cut = [row for row in rows[1:] if float(row.split()[0]) < post.WAKE["t_wake_top"] + 18e-6]
+    (tmp_path / "wake.dat").write_text("\n".join(rows[:1] + cut) + "\n")
+    with pytest.raises(post.measure.MeasureError, match="record ends"):
+        post.wake(tmp_path)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_wake_command_fails_on_a_bad_table(tmp_path, capsys, damage):
+    (tmp_path / "run.log").write_text("Initial Transient Solution\n")
+    if damage == "garbled":
+        wake_table(tmp_path / "wake.dat")
+        rows = (tmp_path / "wake.dat").read_text().splitlines()
+        rows[len(rows) // 2] = rows[len(rows) // 2].replace("e", "x", 1)
+        (tmp_path / "wake.dat").write_text("\n".join(rows) + "\n")
     assert post.main(["wake", "--folder", str(tmp_path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_wake_frame_keeps_the_standard_timing():
+    frame, timing = Frame(), post.WAKE
+    for name, instant in (("mem", frame.memorize_start), ("samp", frame.sample_start),
+                          ("conn", frame.connect_start), ("int", frame.integrate_start),
+                          ("hold", frame.hold_start)):
+        assert timing[f"t_frame_{name}"] - timing["t_frame_pre"] == pytest.approx(
+            instant - frame.precharge_start), name
+    assert timing["t_shoff_top"] - timing["t_frame_pre"] == pytest.approx(frame.sample_off - frame.precharge_start)
+    assert timing["t_seloff_top"] - timing["t_frame_pre"] == pytest.approx(frame.read_start - frame.precharge_start)
+    # both samples sleep for the same time and wake into the same precharge delay
+    assert timing["t_wake_top"] - timing["t_down_top"] == pytest.approx(timing["t_wake"] - timing["t_down"])
+    assert timing["t_pre_top"] - timing["t_wake_top"] == pytest.approx(timing["t_pre"] - timing["t_wake"])
 
 
 def test_powerdown_currents_keep_their_signs(tmp_path):
