@@ -16,10 +16,15 @@ vdda vdda 0 {vdd}
 vphoto vphoto 0 {vdd}
 
 * TRIM CODE
-vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
-vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vtrim3 trim3 0 {vdd*floor(code/8)}
+* each bit behind 1 kohm, as the phase inputs are
+vtrim0 trim0_source 0 {vdd*(code-2*floor(code/2))}
+vtrim1 trim1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim2 trim2_source 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim3 trim3_source 0 {vdd*floor(code/8)}
+rtrim0 trim0_source trim0 1k
+rtrim1 trim1_source trim1 1k
+rtrim2 trim2_source trim2 1k
+rtrim3 trim3_source trim3 1k
 
 * SHORT COLUMN
 xcolumn vdda 0 iref pd ph_rst ph_sub ph_samp ph_selj ph_sel ph_sh trim0 trim1 trim2 trim3 out

@@ -22,10 +22,14 @@ vph_samp ph_samp 0 0
 vph_selj ph_selj 0 0
 vph_sel ph_sel 0 0
 vph_sh ph_sh 0 0
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
+vtrim0 trim0_source 0 0
+vtrim1 trim1_source 0 0
+vtrim2 trim2_source 0 0
+vtrim3 trim3_source 0 0
+rtrim0 trim0_source trim0 1k
+rtrim1 trim1_source trim1 1k
+rtrim2 trim2_source trim2 1k
+rtrim3 trim3_source trim3 1k
 
 cload out 0 1p
 cphoto63 x63 vdda 50f

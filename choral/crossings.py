@@ -4,7 +4,8 @@
 
 The crossings are the skew corners at 1.62 V and both temperature ends, fast and hot at low
 supply, and slow transistors with low resistors and capacitors. The record lists every figure
-each bench printed, met or not.
+each bench printed, met or not, and flags every crossing where the wake bench's VRST is not yet
+within 1 mV when the frame's precharge ends.
 """
 
 import argparse
@@ -13,6 +14,8 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from .phases import CLOCK, PRECHARGE, WAKE
 
 ROOT = Path(__file__).resolve().parent.parent
 NAME = "choral-crossings"
@@ -27,6 +30,7 @@ CROSSINGS = [
 ]
 BENCHES = ("swing", "buffer", "vrst", "memorize", "wake", "trim")
 FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)$")
+US = 1e-6
 
 
 def config_text():
@@ -62,6 +66,55 @@ def run_bench(config, bench):
                        capture_output=True, text=True)
         results[corner] = figures(bench, corner)
     return bench, results
+
+
+def vrst_checks(wake_runs):
+    """(crossing, recovery in us or None, margin to the end of precharge in us or None, met) for
+    every crossing, from the wake bench's VRST recovery. A crossing with no figure is not met."""
+    precharge_end = (WAKE + PRECHARGE) * CLOCK / US
+    checks = []
+    for corner, *_ in CROSSINGS:
+        recovery = wake_runs.get(corner, {}).get("vrst_recover_us")
+        if recovery is None:
+            checks.append((corner, None, None, False))
+        else:
+            checks.append((corner, recovery, precharge_end - recovery, recovery <= precharge_end))
+    return checks
+
+
+def vrst_lines(checks):
+    lines = [
+        "",
+        "VRST after wake",
+        "---------------",
+        "",
+        "Precharge sets each pixel's memory gate and integration node to VRST, so VRST must be",
+        f"within 1 mV of its level when precharge ends, {WAKE} cycles of wake and {PRECHARGE} of "
+        f"precharge ({(WAKE + PRECHARGE) * CLOCK / US:g} us)",
+        "after PD falls. The recovery is the wake bench's vrst_recover_us, with the full column's idle",
+        "load on VRST.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Crossing",
+        "     - VRST within 1 mV, us after wake",
+        "     - End of wake, us",
+        "     - End of precharge, us",
+        "     - Margin, us",
+        "     - Within 1 mV when precharge ends",
+    ]
+    for corner, recovery, margin, met in checks:
+        lines += [f"   * - {corner}",
+                  f"     - {recovery:.3g}" if recovery is not None else "     - no figure",
+                  f"     - {WAKE * CLOCK / US:g}",
+                  f"     - {(WAKE + PRECHARGE) * CLOCK / US:g}",
+                  f"     - {margin:.3g}" if margin is not None else "     -",
+                  "     - yes" if met else "     - NO"]
+    missed = [corner for corner, _, _, met in checks if not met]
+    if missed:
+        lines += ["", f"VRST is not within 1 mV when precharge ends at: {', '.join(missed)}."]
+    return lines
 
 
 def main(argv=None):
@@ -107,6 +160,7 @@ def main(argv=None):
         failed = [corner for corner, *_ in CROSSINGS if not runs[bench][corner]]
         if failed:
             lines += ["", f"The {bench} bench gave no figure at: {', '.join(failed)}."]
+    lines += vrst_lines(vrst_checks(runs["wake"]))
     (ROOT / options.out).write_text("\n".join(lines) + "\n")
     print((ROOT / options.out).read_text())
     return 0

@@ -55,7 +55,6 @@ def column_text(dummy_line="DUMF"):
 
 def common_lines(title, header, netlist, code, dummy_line="DUMF"):
     """Sources, the probed column and the selected pixel's photodiode; the deck adds its own photocurrent."""
-    bits = [(code >> bit) & 1 for bit in range(trim.BITS)]
     lines = [
         title,
         f".include {header}",
@@ -67,7 +66,7 @@ def common_lines(title, header, netlist, code, dummy_line="DUMF"):
         "vdda vdda 0 {vdd}",
         "vphoto vphoto 0 {vdd}",
     ]
-    lines += [f"vtrim{bit} trim{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(bits)]
+    lines += trim.bit_sources(code)
     lines += [
         "xcolumn ib ib_pixel vcn vcn_tile vdda 0 iref pd ph_rst ph_sub ph_samp ph_selj ph_sel ph_sh",
         "+ trim0 trim1 trim2 trim3 out x0 x1 xn0 xn1 vrst model_column",

@@ -20,14 +20,16 @@ SHORT_TILES = 1
 IDLE_PIXEL_FF = 235.0   # an idle pixel's INT and X on VRST: 175 fF MIM, 50 fF photodiode, junctions
 GATE_FF_PER_UM2 = 8.3   # thin-oxide gate, 4.15 nm
 WIRE_FF_PER_TILE = 4.8  # 40 um of a column line at 0.12 fF/um
+MLC_WELL_FF = 12.0      # an MLC well on VCN: its p+ on G, gates and wiring (ngspice AC at tt, extraction)
 # What one tile puts on each column line: wiring, and the gates or junctions of its pixels
-# (VBC: four J cascodes 1/2; VCN: four memory cascodes 1/1; COL and IB: two junctions of 1 um).
+# (VBC: four J cascodes 1/2; VCN: four memory cascodes 1/1 and four MLC wells; COL and IB: two
+# junctions of 1 um).
 TILE_LINE_FF = {
     "COL": WIRE_FF_PER_TILE + 2 * 0.6,
     "IB": WIRE_FF_PER_TILE + 2 * 0.6,
     "VRST": WIRE_FF_PER_TILE,
     "VBC": WIRE_FF_PER_TILE + 4 * 2.0 * GATE_FF_PER_UM2,
-    "VCN": WIRE_FF_PER_TILE + 4 * 1.0 * GATE_FF_PER_UM2,
+    "VCN": WIRE_FF_PER_TILE + 4 * 1.0 * GATE_FF_PER_UM2 + 4 * MLC_WELL_FF,
 }
 
 TRIM = ["TRIM0", "TRIM1", "TRIM2", "TRIM3"]

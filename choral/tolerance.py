@@ -24,6 +24,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import trim
+from .phases import SOURCE_OHMS
 from .post import operating_point_fell_back
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -276,7 +277,8 @@ def bench_rows(bench, limits, project, tight, variant, workers=1):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default="doc/tolerance.rst")
-    parser.add_argument("--workers", type=int, default=1, help="mismatch samples run at once")
+    parser.add_argument("--workers", type=int, default=1,
+                        help="simulations run at once, in the project's runs and in the tight ones")
     options = parser.parse_args(argv)
 
     text = (ROOT / "signoff" / "choral.toml").read_text()
@@ -290,7 +292,8 @@ def main(argv=None):
     lines = []
     for bench in BENCHES:
         # the project's own run at tt, whose decks the tight runs repeat
-        subprocess.run(["signoff", "sim", "signoff/choral.toml", bench, "--corner", "tt"], cwd=ROOT)
+        subprocess.run(["signoff", "sim", "signoff/choral.toml", bench, "--corner", "tt",
+                        "-j", str(options.workers)], cwd=ROOT)
         for variant, tight in variants.items():
             for row, (value, tight_value, error) in bench_rows(bench, limits, project, tight, variant, options.workers).items():
                 spec = next(spec for spec in limits if spec["name"] == row)
@@ -325,7 +328,8 @@ at tt on the extracted tile with the project's options ({project}). Each run was
 in two steps: the operating point at the project's options, its node voltages taken as initial
 conditions, and the transient from them (uic) with {variants["tight"]} (tight) or with
 {variants["tight-relative"]} (tight-relative). ngspice does not converge to an operating point at
-the tight options themselves. The internal nodes of devices are not set by the initial
+the tight options themselves. The trim bits are driven through {SOURCE_OHMS:g} ohm, as the phase
+inputs are. The internal nodes of devices are not set by the initial
 conditions. A figure must move by less than a tenth of its margin to its row's limit. For
 mismatch_sigma both sigmas are the sample standard deviation of the same samples' figures. The rows
 "trim search" compare the search's own frames at 2 nA, which run where the judged sequence may not:

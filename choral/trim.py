@@ -27,7 +27,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import measure
-from .phases import EDGE, Frame, sources_text, starts
+from .phases import EDGE, SOURCE_OHMS, Frame, sources_text, starts
 from .post import SLOPE_GUARD, operating_point_fell_back
 from .waveform import WaveformError, read
 
@@ -159,13 +159,21 @@ def photocurrent_pwl(frames):
     return " ".join(f"{time:.9g} {current:.6g}" for time, current in points)
 
 
+def bit_sources(code):
+    """The trim bits of a code as static sources behind SOURCE_OHMS, as the phase inputs are driven."""
+    lines = []
+    for bit in range(BITS):
+        lines += [f"vtrim{bit} trim{bit}_source 0 {{{(code >> bit) & 1}*vdd}}",
+                  f"rtrim{bit} trim{bit}_source trim{bit} {SOURCE_OHMS:g}"]
+    return lines
+
+
 SUPPLIES = ("vdda vdda 0 {vdd}", "vphoto vphoto 0 {vdd}")
 
 
 def deck_text(code, frames, header, netlist, supplies=SUPPLIES):
     """The short column at one code through a sequence of frames; supplies are the source lines
     of VDDA and the photodiode rail."""
-    bits = [(code >> bit) & 1 for bit in range(BITS)]
     _, end = starts([lit.frame for lit in frames])
     lines = [
         f"CHORAL trim: short column at code {code}",
@@ -178,7 +186,7 @@ def deck_text(code, frames, header, netlist, supplies=SUPPLIES):
         *supplies,
         sources_text([lit.frame for lit in frames]).rstrip("\n"),
     ]
-    lines += [f"vtrim{bit} trim{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(bits)]
+    lines += bit_sources(code)
     anodes = " ".join([f"x{row}" for row in range(ACTIVE_ROW + 1)] + [f"xn{row}" for row in range(ACTIVE_ROW + 1)])
     lines += [
         "xcolumn vdda 0 iref pd ph_rst ph_sub ph_samp ph_selj ph_sel ph_sh trim0 trim1 trim2 trim3 out",

@@ -156,6 +156,17 @@ def test_a_short_run_fails(tmp_path):
         trim.read_slopes(tmp_path, frames)
 
 
+# DECKS
+
+def test_trim_bits_sit_behind_the_phase_source_resistance():
+    from choral.phases import SOURCE_OHMS
+    text = trim.deck_text(9, trim.SEARCH_FRAMES, "header.spice", "cells.spice")
+    for bit, level in enumerate((1, 0, 0, 1)):
+        assert f"vtrim{bit} trim{bit}_source 0 {{{level}*vdd}}" in text
+        assert f"rtrim{bit} trim{bit}_source trim{bit} {SOURCE_OHMS:g}" in text
+    assert "trim0 trim1 trim2 trim3 out" in text
+
+
 # SEARCH CONDITIONS
 
 HEADER = "* ss\n.option seed=1 gmin=1e-15\n.temp 0\n.param vdd=1.62\n.include models.spice\n"
