@@ -11,11 +11,17 @@ CONFIG := signoff/choral.toml
 CELLS := pixel pixel_tile phase_driver column_bias column_load sample_hold buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist layout extract layout-plot test signoff frame datasheet trim tolerance crossings coefficients clean
+.PHONY: all kit setup netlist layout extract layout-plot test signoff frame datasheet trim tolerance crossings coefficients clean
 
 all: netlist
 
 # SET-UP
+# the kit and the flow as this Makefile finds them
+kit:
+	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "no $(PDK) under $(PDK_ROOT)"; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "no OpenROAD-flow-scripts at $(FLOW_HOME)"; exit 1; }
+	@echo "PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) FLOW_HOME=$(FLOW_HOME)"
+
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy scipy pytest matplotlib
 	mkdir -p $(HOME)/.xschem
@@ -54,11 +60,15 @@ layout-plot: layout
 	$(PYTHON) -m choral.layout_plot build/layout/pixel_tile_flat.mag --out doc/plots/pixel_tile.png
 
 # CHECKS
+# The tile's sign-off (about 6 minutes, three runs of 0.6 GB) runs beside the column's, whose
+# full-column runs start later; its log is printed when both have ended.
 test: setup netlist layout
 	$(PYTHON) -m pytest -q tests
 	status=0; \
-	signoff run signoff/tile.toml 2>&1 | tee build/signoff_tile.log || status=1; \
+	signoff run signoff/tile.toml >build/signoff_tile.log 2>&1 & tile=$$!; \
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log || status=1; \
+	wait $$tile || status=1; \
+	cat build/signoff_tile.log; \
 	exit $$status
 
 signoff: setup netlist layout

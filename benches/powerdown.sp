@@ -2,6 +2,9 @@ CHORAL powerdown: the full column powered down, reference on VDDA, every photodi
 * Active for 10 us, then power-down. Currents are averaged over the last 10 us of a transient,
 * not taken from an operating point.
 
+* KLU, and gmin stepping after 300 Newton iterations, as in the frame bench's full-column decks
+.option klu
+.option itl1=300
 .include $ROOT/spice/column.spice
 .include $ROOT/benches/reference.inc
 .include $ROOT/benches/idle_column.inc

@@ -4,6 +4,10 @@ CHORAL tile: memorization of 0.5 nA in each pixel of the tile, from power-down
 * move for a 0.5% step of the ambient at t_step is the settling band. Rows share their column's
 * J line, so row 0 memorizes in the first run and row 1 in the second.
 
+* KLU: with MLC's wells on VCN, Sparse found no operating point in power-down at ss (gmin and
+* source stepping failed, and ngspice fell back to a transient one); KLU converges in dynamic
+* gmin stepping at every corner
+.option klu
 .include $ROOT/build/netlist/column_bias.spice
 .include $ROOT/build/netlist/phase_driver.spice
 .include $ROOT/build/netlist/column_load.spice
