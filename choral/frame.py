@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cosim, full_column, measure
+from . import cosim, full_column, measure, trim
 from .command import bench_main, print_figures
 from .full_column import INT, RELTOL, SELECTED
 from .phases import CLOCK, CONNECT, HOLD, PRECHARGE, READ, SAMPLE, WAKE
@@ -65,7 +65,6 @@ def stop_time(changes):
 
 
 def deck_text(name, ambient, beam, code, header, netlist, vvp, changes):
-    bits = [(code >> bit) & 1 for bit in range(4)]
     lines = [
         f"CHORAL frame: the {name} frame on the full column, sequencer in the loop, code {code}",
         f".include {header}",
@@ -89,7 +88,7 @@ def deck_text(name, ambient, beam, code, header, netlist, vvp, changes):
     ]
     lines += cosim.deck_lines(STIMULUS, vvp, cosim.edges(changes))
     lines += ["", "* TRIM CODE"]
-    lines += [f"vtrim{bit} trim{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(bits)]
+    lines += trim.bit_sources(code)
     lines += [
         "",
         "* LIGHT",

@@ -16,7 +16,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cosim, measure
+from . import cosim, measure, trim
 from .command import bench_main, print_figures
 from .frame import LOGIC_HIGH, one_window, windows
 from .phases import CLOCK
@@ -51,7 +51,6 @@ class SleepReadError(RuntimeError):
 
 
 def deck_text(name, beam, code, header, netlist, vvp, changes):
-    bits = [(code >> bit) & 1 for bit in range(4)]
     anodes = " ".join([f"x{row}" for row in range(ACTIVE_ROW + 1)] + [f"xn{row}" for row in range(ACTIVE_ROW + 1)])
     lines = [
         f"CHORAL sleep read: a SLEEP frame with the {name} sample on the short column, code {code}",
@@ -67,7 +66,7 @@ def deck_text(name, beam, code, header, netlist, vvp, changes):
     ]
     lines += cosim.deck_lines(STIMULUS, vvp, cosim.edges(changes))
     lines += ["", "* TRIM CODE"]
-    lines += [f"vtrim{bit} trim{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(bits)]
+    lines += trim.bit_sources(code)
     lines += [
         "",
         "* COLUMN AND LIGHT",

@@ -95,11 +95,12 @@ def test_the_deck_takes_the_code_the_light_and_the_sequencer_edges():
     changes = [(0.0, {name: 0 for name in frame.cosim.OUTPUTS}), (3.5e-6, {name: 1 for name in frame.cosim.OUTPUTS}),
                (124.5e-6, {name: 0 for name in frame.cosim.OUTPUTS})]
     text = frame.deck_text("dark", 0.0, 2e-9, 5, "header.spice", "cells.spice", "sequencer.vvp", changes)
-    assert "vtrim0 trim0 0 {1*vdd}" in text and "vtrim1 trim1 0 {0*vdd}" in text
-    assert "vtrim2 trim2 0 {1*vdd}" in text and "vtrim3 trim3 0 {0*vdd}" in text
+    assert "vtrim0 trim0_source 0 {1*vdd}" in text and "vtrim1 trim1_source 0 {0*vdd}" in text
+    assert "vtrim2 trim2_source 0 {1*vdd}" in text and "vtrim3 trim3_source 0 {0*vdd}" in text
+    assert "rtrim3 trim3_source trim3 1000" in text
     assert f"gbeam{frame.SELECTED} vphoto x{frame.SELECTED} beam 0 {{2e-09/vdd}}" in text
     assert "vedges edges 0 pwl(0 0 3.5e-06 0 0.0001245 0)" in text
-    assert ".tran 0.1u 0.0001247\n" in text
+    assert ".tran 5e-07 0.0001247\n" in text
     with pytest.raises(frame.FrameError):
         frame.stop_time(changes[:1])
 

@@ -16,7 +16,7 @@ def test_datasheet_rows_carry_their_trim_and_source():
     assert rows[1].splitlines()[0] == "trim_residual"
     assert "     - 0.4099 %" in rows[1] and "     - after trim" in rows[1] and "     - ff" in rows[1]
     assert rows[2].splitlines()[0] == "wake"
-    assert "     - 1.151 us" in rows[2] and "     - schematic" in rows[2] and "     - ss" in rows[2]
+    assert "     - 1.151 us" in rows[2] and "     - extracted tile, column blocks on schematics, one tile" in rows[2] and "     - ss" in rows[2]
     assert rows[3].splitlines()[0] == "model_agreement"
     assert "     - none" in rows[3] and "     - not measured" in rows[3]
 
