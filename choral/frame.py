@@ -1,12 +1,13 @@
 """Whole frames on transistors with the sequencer in the loop.
 
     python3 -m choral.frame bench
-        the sign-off command bench: searches the trim code on the short column at 1.8 V, 27 C of
-        the corner's process, then runs three frames of the full column (32 extracted tiles) at
-        that code and at the corner's own supply and temperature, side by side. The sequencer
-        runs in ngspice's d_cosim (choral/cosim.py) and drives the phase driver's inputs and
-        PD. It prints the signal error, the active supply current, the held steps, the search's
-        code and the sequencer's own timing as read off its outputs.
+        the sign-off command bench: runs three frames of the full column (32 extracted tiles)
+        at the code that make trim recorded for the corner's process (the search at 1.8 V,
+        27 C, which the trim bench repeats and holds to the record) and at the corner's own
+        supply and temperature, side by side. The sequencer runs in ngspice's d_cosim
+        (choral/cosim.py) and drives the phase driver's inputs and PD. It prints the signal
+        error, the active supply current, the held steps, the code and the sequencer's own
+        timing as read off its outputs.
 
 The frames are a 2 nA beam over 2 nA of memorized ambient, a 2 nA beam after a dark memorize (full
 swing) and a 1 nA beam after a dark memorize. Each starts from the operating point in power-down.
@@ -26,7 +27,7 @@ from .command import bench_main, print_figures
 from .full_column import INT, RELTOL, SELECTED
 from .phases import CLOCK, CONNECT, HOLD, PRECHARGE, READ, SAMPLE, WAKE
 from .post import FIRST_READ_DELAY, HELD_READ_DELAY
-from .trim import TrimError, at_search_conditions, search_code
+from .trim import TrimError, recorded_code
 from .waveform import WaveformError, read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -228,16 +229,15 @@ def bench(_options):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     vdd = os.environ.get("SIGNOFF_VDD")
-    if not (folder and header and netlist and vdd):
-        print("frame bench: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set",
-              file=sys.stderr)
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not (folder and header and netlist and vdd and corner):
+        print("frame bench: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_CORNER"
+              " must be set", file=sys.stderr)
         return 2
     try:
         vvp = cosim.compile_sequencer(folder)
         changes = cosim.schedule(folder, STIMULUS, SCHEDULE_END)
-        search_header = Path(folder) / "search_header.spice"
-        search_header.write_text(at_search_conditions(Path(header).read_text()))
-        code, _, _ = search_code(folder, "search", search_header, netlist)
+        code = recorded_code(corner)
         tables = side_by_side(folder, code, header, netlist, vvp, changes)
         results = figures(tables, float(vdd))
     except (FrameError, TrimError, cosim.CosimError, measure.MeasureError) as error:

@@ -105,6 +105,22 @@ def recorded_code(corner, record=ROOT / "spice" / "trim_codes.spice"):
     return code
 
 
+def check_record(code, corner, record=ROOT / "spice" / "trim_codes.spice"):
+    """Compare a code searched at 1.8 V, 27 C with the record's code for the same corner, which the
+    frame, mismatch, sleep-read and supply benches take. Returns the recorded code, or None where
+    the record has no code for the corner (a crossing); a differing code or a missing record raises."""
+    record = Path(record)
+    if not record.is_file():
+        raise TrimError(f"{record}: no trim record")
+    if not re.search(rf"\btrim_code_{re.escape(corner)}=", record.read_text()):
+        return None
+    recorded = recorded_code(corner, record)
+    if recorded != code:
+        raise TrimError(f"the search found code {code} on {corner}'s process, the record holds {recorded}: "
+                        "run make trim")
+    return recorded
+
+
 # FIGURES
 
 def judged_figures(slopes, frames=JUDGED_FRAMES):
@@ -301,8 +317,11 @@ def bench(_options):
     if not (folder and header and netlist):
         print("trim bench: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 2
+    corner = os.environ.get("SIGNOFF_CORNER", "")
     try:
         figures = trim_corner(folder, header, netlist)
+        if check_record(figures["code"], corner) is None:
+            print(f"trim bench: the record has no code for corner {corner!r}; not compared", file=sys.stderr)
     except (TrimError, measure.MeasureError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1

@@ -208,3 +208,27 @@ def test_tolerance_allows_a_tenth_of_the_margin():
     assert allowed_move(2.5, {"max": 2}) == 0.0
     with pytest.raises(ValueError):
         allowed_move(1.0, {"name": "open"})
+
+
+# RECORD
+
+def test_the_search_is_held_to_the_record(tmp_path):
+    record = tmp_path / "trim_codes.spice"
+    record.write_text("* generated\n.param trim_code_tt=4 trim_code_ss=5 trim_code_ff=4\n")
+    assert trim.check_record(4, "tt", record) == 4
+    assert trim.check_record(5, "ss", record) == 5
+    with pytest.raises(trim.TrimError):
+        trim.check_record(5, "tt", record)
+    with pytest.raises(trim.TrimError):
+        trim.check_record(4, "ss", record)
+
+
+def test_a_crossing_is_not_compared_and_a_missing_or_garbled_record_fails(tmp_path):
+    record = tmp_path / "trim_codes.spice"
+    record.write_text(".param trim_code_tt=4\n")
+    assert trim.check_record(4, "sf_cold", record) is None
+    with pytest.raises(trim.TrimError):
+        trim.check_record(4, "tt", tmp_path / "none.spice")
+    record.write_text(".param trim_code_tt=4 trim_code_tt=5\n")
+    with pytest.raises(trim.TrimError):
+        trim.check_record(4, "tt", record)
