@@ -4,14 +4,16 @@
 
 Runs the frame bench at tt with `signoff sim` (the trim search on the short column, then three
 frames of the full column with the extracted tile, the column blocks on their schematics and the
-sequencer in d_cosim), prints what it printed, and draws the frame with the full beam after a dark
-memorize: OUT and INT of the selected row above, the sequencer's outputs below. The bench's
-tables stay in its run folder under build/signoff.
+sequencer in d_cosim), prints a line as each frame starts and ends and then what the bench
+printed, and draws the frame with the full beam after a dark memorize: OUT and INT of the selected
+row above, the sequencer's outputs below. The bench's tables stay in its run folder under
+build/signoff.
 """
 
 import argparse
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import matplotlib
@@ -24,8 +26,33 @@ from .full_column import INT  # noqa: E402
 from .waveform import WaveformError, read  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+RUN_LOG = ROOT / "build" / "signoff" / "choral.sim.frame" / "spec" / "frame" / "tt" / "command.log"
 LOGIC_TRACES = (("v(pd)", "PD"), ("v(ph_samp)", "SAMP"), ("v(beam)", "BEAM"), ("v(busy)", "BUSY"),
                 ("v(valid)", "VALID"))
+
+
+def progress_lines(text):
+    """The complete lines of a bench log that tell a full-column run's start or end."""
+    lines = text.split("\n")[:-1]
+    return [line for line in lines if line.endswith(": started") or ": ended after " in line]
+
+
+def follow(process, log, out=sys.stdout, poll=2.0):
+    """Wait for process, printing each start or end line as the bench writes it to log; return
+    the process's exit status. A log that shrinks belongs to a new run and is read from its start."""
+    shown = 0
+    while True:
+        finished = process.poll() is not None
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        lines = progress_lines(text)
+        if len(lines) < shown:
+            shown = 0
+        for line in lines[shown:]:
+            print(f"frame {line}", file=out, flush=True)
+        shown = len(lines)
+        if finished:
+            return process.returncode
+        time.sleep(poll)
 
 
 def main(argv=None):
@@ -36,9 +63,10 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     if not options.reuse:
-        result = subprocess.run(["signoff", "sim", options.config, "frame", "--corner", "tt"], cwd=ROOT)
-        if result.returncode != 0:
-            return result.returncode
+        process = subprocess.Popen(["signoff", "sim", options.config, "frame", "--corner", "tt"], cwd=ROOT)
+        status = follow(process, RUN_LOG)
+        if status != 0:
+            return status
     runs = sorted((ROOT / "build" / "signoff").glob("*/spec/frame/tt"), key=lambda path: path.stat().st_mtime)
     if not runs:
         print("column_frame: the frame bench left no run at tt", file=sys.stderr)
