@@ -299,15 +299,10 @@ def read_parameters(folder, kelvin):
 
 # TRANSISTORS
 
-def transistor_residual(folder, code, search_slopes, header, netlist, same):
+def transistor_residual(folder, code, header, netlist):
     """Residual at 2 nA at code on the corner's own supply and temperature, in A of memorized current."""
-    if same:
-        frames = [trim.Lit(0.0, trim.REFERENCE_BEAM)]
-        slopes = trim.simulate(folder, f"final_{code:02d}", code, frames, header, netlist)
-        residual_slope, reference = search_slopes[code], slopes[0]
-    else:
-        frames = [trim.Lit(AMBIENT), trim.Lit(0.0, trim.REFERENCE_BEAM)]
-        residual_slope, reference = trim.simulate(folder, f"final_{code:02d}", code, frames, header, netlist)
+    frames = [trim.Lit(AMBIENT), trim.Lit(0.0, trim.REFERENCE_BEAM)]
+    residual_slope, reference = trim.simulate(folder, f"final_{code:02d}", code, frames, header, netlist)
     share = measure.residual_pct(residual_slope * trim.REFERENCE_BEAM / AMBIENT, reference)
     return share / 100 * AMBIENT
 
@@ -363,27 +358,31 @@ def bench():
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist):
-        print("model bench: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not (folder and header and netlist and corner):
+        print("model bench: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER must be set",
+              file=sys.stderr)
         return 2
     folder, header = Path(folder), Path(header)
     try:
+        # The code is the one that make trim recorded for the corner's process, as the frame and
+        # mismatch benches take it; the trim bench repeats the search and fails where it differs.
+        code = trim.recorded_code(corner)
         # at_search_conditions drops the header's last newline, so the two are compared stripped
         search_header = folder / "search_header.spice"
         search_header.write_text(trim.at_search_conditions(header.read_text()) + "\n")
         same = search_header.read_text().strip() == header.read_text().strip()
 
-        def blocks():
-            corner = run_blocks(folder / "blocks", header, netlist)
-            return corner, corner if same else run_blocks(folder / "search_blocks", search_header, netlist)
-
-        # one search and one chain of block decks at a time, so two simulations run at most
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            searched = pool.submit(trim.search_code, folder, "search", search_header, netlist)
-            blocked = pool.submit(blocks)
-            code, _, slopes = searched.result()
-            parameters, search_parameters = blocked.result()
-        transistor = transistor_residual(folder, code, slopes, header, netlist, same)
+        # the block decks at the corner and at the search's conditions, and the 2 nA frame at the
+        # code, each a simulation of its own, three at most at a time
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            corner_blocks = pool.submit(run_blocks, folder / "blocks", header, netlist)
+            search_blocks = None if same else pool.submit(run_blocks, folder / "search_blocks", search_header,
+                                                          netlist)
+            final = pool.submit(transistor_residual, folder, code, header, netlist)
+            parameters = corner_blocks.result()
+            search_parameters = parameters if search_blocks is None else search_blocks.result()
+            transistor = final.result()
         figures = model_figures(parameters, search_parameters, code, transistor)
     except (BenchError, trim.TrimError, measure.MeasureError, WaveformError) as error:
         print(f"model bench: {error}", file=sys.stderr)

@@ -44,7 +44,7 @@ SOURCES = {
     "supply_step_2n": ("after trim (recorded code)", EXTRACTED + ", short column"),
     "supply_ripple_1n": ("after trim (recorded code)", EXTRACTED + ", short column"),
     "supply_ripple_2n": ("after trim (recorded code)", EXTRACTED + ", short column"),
-    "model_agreement": ("after trim (searched in the bench)", "model against the extracted tile"),
+    "model_agreement": ("after trim (recorded code)", "model against the extracted tile"),
     "logic_mismatches": ("no pixel", "RTL in Icarus"),
     "logic_unknowns": ("no pixel", "RTL in Icarus"),
     "logic_frames": ("no pixel", "RTL in Icarus"),

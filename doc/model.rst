@@ -178,9 +178,10 @@ give the parameters that the model's own search and the noise figures use.
 Agreement with transistors
 --------------------------
 
-The bench then runs the trim search on transistors exactly as the trim bench does (short column,
-1.8 V, 27 C on the corner's process), takes the transistors' residual at 2 nA at that code at the
-corner's own supply and temperature (scaled by a 2 nA beam after a dark memorize), and compares the
+The bench then takes the code that ``make trim`` recorded for the corner's process (the trim
+bench's search on the short column at 1.8 V, 27 C, which that bench repeats and holds to the
+record), takes the transistors' residual at 2 nA at that code at the corner's own supply and
+temperature (scaled by a 2 nA beam after a dark memorize), and compares the
 model's residual at the same code with it. The model's own code comes from its search on the
 parameters at 1.8 V, 27 C, for which the bench runs the block decks a second time at ss and ff.
 
