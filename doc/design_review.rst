@@ -199,3 +199,119 @@ sequencer and was mended with it.
        checks VALID against the read window. The frame bench reads OUT while VALID is high and
        fails unless VALID's eight cycles end with BUSY.
      - ``logic`` bench; ``frame`` bench at tt, ss and ff
+
+Review of the signed-off column
+-------------------------------
+
+The signed-off column was reviewed for where it passed only because a bench was easier than the
+product (DR20 to DR24), and the plan change that answers them once more (DR25 to DR29). The
+failing cases' figures are the reviewers', from the CI run's waveforms, the project's records or
+their own estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 28 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR20
+     - The wake row was met on a behaviour that the frame never used: OUT presenting the old
+       sample again after power-down, while VALID was high only in read, after a new integration
+       had replaced it. VRST took 5.9 to 6.6 us at tt, ss and ff and 7.63 us at sf, 1.62 V, 0 C
+       to come up, against a wake phase of 6 cycles.
+     - major
+     - A hold-and-sleep read: a frame started with SLEEP ends after hold in power-down with the
+       sample held and HELD high; READ wakes the column for 2 cycles with the pixels idle, then
+       VALID is high for the 8 read cycles. The wake row is this read's wake-up. VRST needed no change: ``make crossings``
+       (commit 23a28c8) has it within 1 mV when precharge ends at every crossing, 7.64 us after
+       PD falls at sf, 1.62 V, 0 C against 8 us (0.36 us to spare). The review compared 7.63 us with the 6 cycles of wake; precharge,
+       which is what needs VRST, ends 2 cycles later
+     - ``logic`` bench (SLEEP frames, READ after sleeps of several lengths, READ held, START
+       while HELD, RST_N in the read); ``sleep_read`` bench at tt, ss and ff; ``wake`` bench;
+       ``make crossings`` prints VRST's recovery against the end of precharge
+   * - DR21
+     - At 70 C the long integration rests on a leakage ratio that the kit does not spread: at
+       fs, 1.62 V, 70 C, 1 nA, 255 cycles the efficiency is 94.60% without MLC and 97.74% with
+       it, and the kit's models give MLC's and the memory's junctions no mismatch and no corner.
+     - major
+     - Not done in this issue: less n+ diffusion on the memory gate or more gate capacitance,
+       so that MLC is margin and not the means.
+     - open (``signoff/pending``)
+   * - DR22
+     - No bench disturbed the supply or the reference, and MLC's well on VDD coupled VDDA onto
+       the held gate (about -1.45 pA/mV). The benches' reference ran its input branch from a
+       supply of its own.
+     - minor
+     - ``benches/reference.inc`` feeds the reference's input branch from VDDA through a 0 V
+       meter, which the current figures subtract. MLC sits in a well of its own on VCN, which
+       is held from ground. The step rows are still missed by 4 to 13% (21.7, 22.5 and 20.7 pA at
+       1 nA; ``signoff/pending``): the move is J charging its cascode bias VBC and the J line
+       as they follow the step, not the held gate.
+     - ``supply`` bench (a +20 mV step at BEAM's rise and a 10 mV, 100 kHz ripple in
+       integration, at 1 and 2 nA, tt, ss and ff), project rows ``supply_step_1n``,
+       ``supply_step_2n``, ``supply_ripple_1n``, ``supply_ripple_2n``; the IREF stability in the
+       datasheet from a scratch run of the supply deck
+   * - DR23
+     - The datasheet's supply and temperature coefficients of the trimmed residual were
+       schematic figures from before the tile was drawn, and the stated sign of the temperature
+       coefficient was wrong.
+     - minor
+     - ``make coefficients`` remakes them on the extracted tile and writes
+       ``doc/records/coefficients.csv``, which the datasheet cites.
+     - ``make coefficients``
+   * - DR24
+     - CI took 61 min on 8 cores, and its full-column runs held 3.6 GB each, so five of them
+       and the power-down deck ran the machine out of memory once.
+     - major
+     - The frame bench serves the two main-function rows and the column bench is gone. The
+       sequencer runs in d_cosim with its clock inside Icarus, and its output changes, known
+       from a run of the sequencer alone, are breakpoints of the analog solve; KLU; trtol kept
+       at 7. Three full-column slots, the power-down deck in one of them.
+     - ``.ci/run`` timed on a fresh clone, with its peak memory, in the README
+   * - DR25
+     - A sleep-read bench on the readout path alone holds nothing: with no pixel on COL, the
+       column load holds COL at 0 V once SEL falls. The wake bench held only the reset level,
+       never COL's top.
+     - major
+     - The sleep-read bench runs the short column with the sequencer, holding a dark sample and
+       a full-scale one; the wake bench holds the reset level and, after a frame with a
+       full-scale beam, COL's top, and takes the worse settling time.
+     - ``sleep_read`` bench at tt, ss and ff; ``wake`` bench
+   * - DR26
+     - The drawn blocks' rows as first planned leave out what sets their figures (the wake time
+       is mostly IBUF's recovery from column_bias), and two leaf schematics hold ideal wire-load
+       capacitors, which LVS refuses.
+     - major
+     - For the issue that draws the column blocks: each block's bench keeps its neighbours from
+       their schematics, and the wire loads move into the column's SPICE. The four limits files
+       are copied and not yet used.
+     - open (``signoff/pending``)
+   * - DR27
+     - One frame at ff took 25 to 35 min on one core, so the critical path was over 30 min at
+       any slot count, and four slots with the power-down deck needed 18.5 GB.
+     - major
+     - A budget of 8 min a full-column frame at ff on one core and 3.7 GB: KLU, no clock-rate
+       events in the analog solve, xtrtol 7, itl1 300 so that ff's operating point turns to gmin
+       stepping early, and a 0.5 us largest step. In run A a frame at ff took 315 to 334 s on one
+       core beside two others, at 3.6 GB.
+     - ``.ci/run`` timed, with peak memory, in the README; ``full_column`` prints each run's
+       start and end
+   * - DR28
+     - READ and START both keyed to HELD, which stayed high through the read: a converter
+       holding READ until VALID would restart the wake every cycle, and a START in the read
+       would cut it short.
+     - minor
+     - HELD falls when READ is taken, a READ held high is taken once, START is taken only in
+       idle or held, and a START while BUSY is ignored.
+     - ``logic`` bench cases: READ held high, START during the read after sleep
+   * - DR29
+     - Nothing bounded how late a read can be: at 70 C the sample loses about 0.1% a
+       millisecond.
+     - minor
+     - The sleep-read row is judged against 1% of the full-scale held step, and the datasheet
+       states the longest sleep that keeps a read within 1% at 70 C. In run A the read after 1 ms is within 0.12% at
+       ff, so the longest sleep within 1% there is about 8 ms.
+     - ``sleep_read`` bench (project row ``sleep_read_error``); datasheet

@@ -82,6 +82,19 @@ Column bias and column load
 - **VRST loop could not be opened.** The amplifier sensed VRST inside the block. It now senses a
   port of its own, VRST_SENSE, which every user ties to VRST.
 
+- **A supply step moves the residual through J's bias lines.** A +20 mV step of VDDA at BEAM's
+  rise moved the residual at 1 and 2 nA by 20.7 to 22.5 pA against the 20 pA rows (supply bench,
+  run A). The held gate moves by 1 uV; the move is J's: VBC follows the step with a tail of 3 to 5 us
+  (its generator's two series 1/6 pfets at about 90 nA are the likely slow part, an estimate), the J line IB follows VBC, and J
+  charges both inside the integration window. A capacitor from VBC to VDDA helped little (5 pF:
+  18.0 pA) and one from IB to VDDA broke the trim (1 pF: the residual at 2 nA moved from -4.4 to
+  -56.7 pA). Open (``signoff/pending``).
+- **The short column's stand-in is all on ground.** The loads of the 31 left-out tiles stand on
+  VSSA, but an AC run of the idle extracted tile puts 28% of VBC's load and 54% of IB's on VDDA
+  (pfet gates and junctions in the VDD well, lines at VDDA). With that split the supply step moves
+  34.3 pA instead of 21.7 (scratch, tt), and VBC and IB follow a step as in a full-column run.
+  Open (``signoff/pending``).
+
 Layout
 ------
 
@@ -214,6 +227,13 @@ Measurement
   reference model's frame table is a function with a case statement.
 - **RST_N at time zero.** Driven low at time zero with a blocking assignment, RST_N can race the
   flops' negedge waits; the logic bench drives it with a nonblocking assignment.
+- **Flow activity undercounted the outputs.** The flow's activity estimate counted 12 output
+  changes a frame, where the frame table gives 22, so its register transitions a frame were 274
+  instead of 284 (the outputs, about 18 in the phase register and two a cycle in the counter).
+  ``choral/flow.py`` now counts 22.
+- **Logic bench watchdog after a SLEEP frame.** The bench waited for BUSY to fall to end a
+  frame; after a SLEEP frame BUSY falls at the end of hold, so the wait returned before the read
+  that followed READ and the cases compared nothing. The bench now waits for VALID.
 - **Trim bench searched twice at tt.** Rewriting the header for 1.8 V, 27 C dropped its last newline,
   so the bench never saw that tt is already at the search conditions and ran its corner search a
   second time. The headers are compared without trailing white space.
@@ -226,13 +246,39 @@ Measurement
   points and held steps as Sparse 1.3 in half the time, and the frame bench's did at tt and ff.
   At ss the dark frame stopped 1.7 ns into the transient with "timestep too small" on OUT, where
   the column leaves d_cosim's operating point (outputs at 0) for power-down; 5 ns bridge edges
-  did not help, and Sparse runs through. The frame bench uses Sparse, the column bench KLU.
+  did not help, and Sparse runs through. The frame bench first used Sparse, the column bench
+  KLU. The cause was d_cosim's start: every sequencer output is 0 at time zero, while the idle
+  row holds PD, PH_RST and PH_SUB high, so at the first step every phase line jumped at once. A
+  wrapper (``benches/sequencer_clocked.sv``) now hands d_cosim those three inverted, so its
+  all-zero start is the powered-down idle row, and KLU converges at tt, ss and ff.
+- **Clock-rate events in the analog solve.** The frame bench's 1 MHz clock reached the
+  sequencer through an analog source with 5 ns edges, and every edge restarted the analog step:
+  the dark frame at tt took 7,599 points. A ``d_osc`` clock straight into d_cosim cut them to
+  4,880 but Icarus reported time reversal at the sequencer's output changes, which the analog
+  step had already passed. The clock is now generated inside Icarus, and the sequencer is first
+  run alone on the same stimulus, so each of its output changes is known before the analog run
+  and becomes a breakpoint of a PWL source (``choral/cosim.py``). The dark frame at tt then took
+  2,043 points in 414 s (scratch run, machine loaded).
+- **trtol cut to 1 by XSPICE.** ngspice silently sets trtol to 1 when a deck holds any XSPICE
+  'A' device, which alone doubled the frame bench's time points against the column bench's
+  (same column, PWL phases, trtol 7). The co-simulation decks set ``xtrtol=7`` in
+  ``.spiceinit``; the held step on the short column moved by 2 uV in 262 mV.
+- **Tile bench's operating point at ss.** With MLC's wells moved onto VCN and the reference's
+  input branch on VDDA, the tile bench found no operating point in power-down at ss with Sparse
+  (dynamic and true gmin stepping and source stepping failed, and the run was refused for
+  ngspice's transient fallback). With ``.option klu`` dynamic gmin stepping converges; the
+  tile bench now uses KLU.
+- **Operating point at ff.** The full column's operating point at ff ran 10,000 Newton iterations
+  (about 9 minutes) without converging before ngspice turned to gmin stepping. With ``itl1`` at
+  300, gmin stepping starts after 300 and converges in about 150 more.
 - **Full-column runs and memory.** Each full-column run held about 2.8 GB (3.7 GB in the CI run
   of 0252d29, read with ps, with MLC drawn; not traced further). The first fresh-clone
   run with the frame bench started twelve at once, and the kernel's OOM killer stopped the column
   bench's three. Every full-column run now takes one of four slots shared through lock files:
   with five slots of 3.7 GB and the powerdown deck beside them (it runs outside the slots), the
   fresh-clone CI run of cd34de0 lost the column bench's half frame to the OOM killer.
+  The power-down deck now takes a slot like the frames, and three slots of 3.7 GB leave room
+  for every other run of CI.
 - **Long integration at a hot crossing.** The crossing record on the extracted tile (``make
   crossings``) read 94.60% efficiency after trim at 1 nA over 255 cycles at fs, 1.62 V, 70 C,
   below the specification's 95%. The memory gate's n+ junctions (MS's middle diffusion and the

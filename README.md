@@ -31,7 +31,12 @@ TRIM[3:0], PD      |  VSAMP (SAMP, DUMF high level)                            |
 
 Every frame starts from power-down: on START the sequencer runs wake (6 cycles), precharge (2),
 memorize (MEM_COUNT), sample (1), connect (1), integrate (INT_COUNT, with the beam strobe BEAM),
-hold (3) and read (8, with VALID), at 1 MHz, and powers the column down again. The datasheet
+hold (3) and read (8, with VALID), at 1 MHz, and powers the column down again. A frame started
+with SLEEP high stops after hold instead: the column powers down with the sample on the hold
+capacitor and HELD rises. READ then wakes the column for 2 cycles with the pixels idle and raises
+VALID for the 8 read cycles; a START while HELD is high drops the sample and starts a new frame.
+The sequencer's ports are CLK, RST_N, START, SLEEP, READ, MEM_COUNT[7:0] and INT_COUNT[7:0] in,
+and BEAM, BUSY, VALID and HELD out. The datasheet
 (`doc/datasheet.rst`) gives the phases, ports and every figure, and `doc/model.rst` the error and
 noise model.
 
@@ -106,10 +111,16 @@ listed, with its reason, in `signoff/pending`.
 ## Running
 
 Set-up and the main job, whole frames of the full column at typical with the sequencer in the
-loop (the trim search, then a 2 nA beam over 2 nA of memorized ambient, a dark memorize, a half
-beam), printing its figures and drawing `doc/plots/frame.png`:
+loop (at the recorded trim code: a 2 nA beam over 2 nA of memorized ambient, a dark memorize, a half
+beam), printing a line as each frame starts and ends, then its figures, and drawing
+`build/frame/frame.png` (its tables stay under `build/signoff/`; `make datasheet` is what
+refreshes `doc/`):
 
     make frame
+
+Both commands work in a bare shell: the Makefile sets and exports PDK_ROOT (`/opt/pdk`), PDK
+(`sky130A`) and FLOW_HOME (`/opt/orfs/flow`) unless the environment gives them, and `make kit`
+prints what it found. `.ci/run` runs the tests with those three taken out of the environment.
 
 Set-up and the tests (the measurement tests, then `signoff run` on the tile and on every bench at
 every corner):
@@ -124,15 +135,16 @@ tile bench on its extraction, and `make layout-plot` redraws `doc/plots/pixel_ti
 
 The 2x2 tile (48 x 40 um) from `layout/pixel_tile.tcl`: the four pixels are mirrored so that their
 memories, switches and shared dummy rows meet at the centre. Each pixel's leakage compensator MLC
-(a row of p+ diffusions on the memory gate) sits in the VDD well at the outer edge, level with the
-memory row.
+(a row of p+ diffusions on the memory gate) sits at the outer edge above the memory row, in an
+n-well of its own tied to VCN, so that VDDA does not reach the held gate through it.
 
 Records made outside CI, each written by its make target: `make trim` searches the code at
 1.8 V, 27 C on the tt, ss and ff processes and rewrites `spice/trim_codes.spice`, which the column
 and mismatch decks read. `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges (`doc/crossings.rst`), and `make tolerance` reruns the pixel benches at tt
 with simulator tolerances ten times tighter, from the operating point at the project's options
-(`doc/tolerance.rst`). `make records` writes the
+(`doc/tolerance.rst`). `make coefficients` writes the supply and temperature coefficients of the
+trimmed residual at 2 nA on the extracted tile at tt (`doc/records/coefficients.csv`). `make records` writes the
 model's records (`doc/records/`, efficiency from 0.5 to 10 nA, against INT_COUNT, the spread of
 trimmed codes over mismatch and the trim's decision noise) and `make datasheet` redraws the
 datasheet's plots from the last sign-off run.
