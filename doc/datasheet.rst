@@ -913,8 +913,9 @@ Open items
 ----------
 
 Every item not yet met is listed with its reason in ``signoff/pending``: the supply-step rows,
-the short column's stand-in, the static supply coefficient, DR21, the tolerance study and the four
-column blocks whose limits are copied but not yet used.
+the short column's stand-in, the static supply coefficient, DR21 and the four column blocks whose
+limits are copied but not yet used. The tolerance study (``doc/tolerance.rst``, fourth run, commit
+6983a68) compares every row at both tight sets within a tenth of its margin.
 
 - The sequencer's routed layout is timed and routed without violations, but it is not checked for
   DRC or LVS here, and a Magic DRC of the flow's GDS flagged 55 ``licon.8a`` slivers that KLayout's

@@ -305,7 +305,14 @@ Measurement
   under 0.004 us and mismatch_sigma by 0.007 points. The judged trim sequence at both sets, and
   the trim search and the mismatch samples with abstol at 1e-16, still stop with "timestep too
   small" at a phase edge on the trim bit source's branch, also with KLU, Gear integration or
-  pivrel 1e-5 (``doc/tolerance.rst``, ``signoff/pending``).
+  pivrel 1e-5. Cause: the trim bits came from ideal voltage sources straight on the inverters'
+  gates, while every phase input was behind 1 kohm; the source's branch current at a phase edge
+  is the gate's displacement current alone, which at abstol 1e-16 the step control could not
+  settle. Fix: every deck drives each trim bit through 1 kohm, as the phase inputs are. The fourth
+  run of ``make tolerance`` (commit 6983a68, extracted tile, 44.5 min with 6 workers) then compared
+  every row at both sets: memorize_settle moved by 0.001 us against 3.31, the trim residual by
+  0.0003 points against 0.178, the searched code by 0, the search's residual at code 4 by
+  0.010 pA against 3.56, mismatch_sigma by 0.0046 points against 0.134 (``doc/tolerance.rst``).
 - **Tolerance study's own slips.** Its first run copied each bench's folder with the project's
   table and logs in it, so a tight run that wrote nothing would have been read as the project's; the
   copy now leaves out ``*.dat``, ``*.log`` and ``*.cmd``. Its second run stopped on

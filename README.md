@@ -75,21 +75,40 @@ still open are listed in `signoff/pending`.
 | Slope of INT over the top half of a full-scale beam against the bottom half, so that a J branch out of headroom cannot hide in a ratio of two clipped frames; the limit is the specification's 5% signal error | at most 5 | 0.80757 | % | ss | 0.80757 | 0.80757 | met on the schematic |
 <!-- results:end -->
 
-The table is from `.ci/run` on a fresh clone of commit 0252d29 with an empty HOME: 61 min 5 s of
-wall time on 8 cores, 285 min of user time. Every row was met, the three planted faults of this
-configuration were caught, and `signoff run signoff/tile.toml` said SIGNOFF PASS: the tile is DRC
-clean in KLayout and Magic, matches its schematic in netgen, catches its planted fault, and
-memorizes 0.5 nA from power-down in at most 69.0 us (ff) on its extraction. The CI time is the
-frame bench's: nine frames of the full column with the sequencer, which share four slots because
-each holds about 3.7 GB. It has not been timed on 2 cores. The next fresh-clone run (cd34de0,
-which changed only documents, records and the tolerance study) lost the column bench's half frame
-to the OOM killer: five slots and the powerdown deck, which runs outside them, held six runs at
-once. The slots are now four; no CI run has been made with four.
+### CI time and memory
+
+@CI_FINAL@
+
+Three recorded attempts, each `.ci/run` (the measurement tests, then `signoff run` on the tile
+beside `signoff run` on the column), 8 cores, 23 GB of memory on the machine:
+
+| Attempt | Tree | Wall time | User time | Largest process | Memory in use at peak |
+|---|---|---|---|---|---|
+| 1 (run A) | working tree of a416137, `signoff run signoff/choral.toml` alone, with the crossing record and scratch runs on the same machine | 57 min 34 s, plus 6 min 24 s for the tile's sign-off run apart | not taken | 3.70 GB (an ngspice of the full column) | not taken |
+| 2 | fresh clone of 6983a68 in `/tmp` with an empty HOME (no `../shared` beside it, so the lock check said N/A) | 27 min 8 s | 139 min (520% of one core) | 3.70 GB | 13.97 GB of the machine, sampled every 5 s from minute 10 to the end |
+@CI_ROW3@
+
+Where the time goes (attempt 2, from the run folders' file times): the sign-off runs its benches
+in the order of the specification's rows, eight at a time. The trim bench at tt, ss and ff (5.4 to
+6.0 min each) and the 30 mismatch samples (40 to 116 s each) hold the cores for the first 7 min,
+then the memorize, wake, buffer, VRST and swing benches; the frame bench starts at 7.3 min. Its
+nine frames of the full column (5.0 to 5.7 min each, three at a time) and the power-down deck
+(2.4 min) share three full-column slots in four rounds, which end at 24.9 min; the planted faults
+take 2.3 min and the tile's sign-off runs beside the column's. The three slots are set by memory:
+each full-column ngspice holds 3.7 GB, so three hold 11.1 GB and leave the rest of 16 GB to the
+short-column runs (about 0.33 GB each) beside them.
+
+What changed from attempt 1 to 2: the power-down deck, which took 19 min at ff's operating point
+with the Sparse solver, takes 2.4 min with KLU and itl1 at 300; the frame and model benches take
+the trim code from the record in place of their own searches (the trim bench repeats the search
+and fails if it differs). In attempt 1 the frame bench's search took about 4 min before its frames
+could start, and the planted faults took 15.1 min, most of it the trim-bit fault rerunning the
+model bench's search at three corners; in attempt 2 they took 2.3 min.
 
 The datasheet (`doc/datasheet.rst`) gives every figure at every corner, and the design review
 (`doc/design_review.rst`) the cases that shaped the design. `doc/crossings.rst` is the crossing
-record on the extracted tile, and `doc/tolerance.rst` the tolerance study on it, whose trim rows
-could not be compared (`signoff/pending`).
+record on the extracted tile, and `doc/tolerance.rst` the tolerance study on it, in which every
+row at tt moves by less than a tenth of its margin when the tolerances are ten times tighter.
 
 ![A whole frame with the sequencer in the loop at tt](doc/plots/frame.png)
 
