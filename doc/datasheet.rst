@@ -198,7 +198,7 @@ the extracted tile and the column blocks their schematics.
 .. results:begin
 
 Copied by ``python3 -m choral.results`` from ``signoff run signoff/choral.toml`` of
-2026-12-22, verdict SIGNOFF PASS.
+2026-12-23, verdict SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -212,14 +212,14 @@ Copied by ``python3 -m choral.results`` from ``signoff run signoff/choral.toml``
      - Status
    * - efficiency
      - at least 95 %
-     - 98.304 %
+     - 98.266 %
      - ff
      - after trim
      - extracted tile, column blocks on schematics
      - met on the schematic
    * - trim_residual
      - at most 2 %
-     - 0.81206 %
+     - 0.83058 %
      - ff
      - after trim
      - extracted tile, column blocks on schematics
@@ -233,31 +233,31 @@ Copied by ``python3 -m choral.results`` from ``signoff run signoff/choral.toml``
      - met on the schematic
    * - efficiency_stretch
      - at least 98.5 %
-     - 99.833 %
+     - 99.781 %
      - tt
      - after trim
      - extracted tile, column blocks on schematics
      - met on the schematic (stretch)
    * - mismatch_sigma
      - at most 1.5 %
-     - 0.15948 %
+     - 0.1622 %
      - tt, sigma of 30 samples
      - after trim (recorded code)
      - extracted tile, column blocks on schematics, mismatch samples
      - met on the schematic
    * - memorize_settle
      - at most 100 us
-     - 68.768 us
+     - 68.999 us
      - ff
      - code 0
      - extracted tile, column blocks on schematics
      - met on the schematic
    * - wake
      - at most 2 us
-     - 1.1509 us
+     - 1.1663 us
      - ss
-     - no pixel
-     - schematic
+     - code 0
+     - extracted tile, column blocks on schematics, one tile
      - met on the schematic
    * - buffer_phase_margin
      - at least 55 deg
@@ -275,44 +275,44 @@ Copied by ``python3 -m choral.results`` from ``signoff run signoff/choral.toml``
      - met on the schematic
    * - swing
      - at least 0 mV
-     - 261.72 mV
+     - 261.86 mV
      - ss
      - code 0
      - extracted tile, column blocks on schematics
      - met on the schematic
    * - active_current
      - at most 40 uA
-     - 13.371 uA
+     - 13.481 uA
      - tt
      - after trim (recorded code)
-     - extracted tile, column blocks on schematics, full column
+     - extracted tile, column blocks on schematics, full column, sequencer RTL in d_cosim
      - met on the schematic
    * - powerdown_current
      - at most 1 uA
-     - 0.20494 uA
+     - 0.20495 uA
      - ff
      - code 0
      - extracted tile, column blocks on schematics, full column
      - met on the schematic
    * - column_function
      - at most 5 %
-     - 0.21819 %
+     - 0.2045 %
      - tt
      - after trim (recorded code)
-     - extracted tile, column blocks on schematics, full column
+     - extracted tile, column blocks on schematics, full column, sequencer RTL in d_cosim
      - met on the schematic
    * - frame_function
      - at most 5 %
-     - 0.62204 %
+     - 0.57006 %
      - ss
-     - after trim (searched in the bench)
+     - after trim (recorded code)
      - extracted tile, column blocks on schematics, full column, sequencer RTL in d_cosim
      - met on the schematic
    * - model_agreement
      - at most 20 pA
-     - 6.0724 pA
-     - tt
-     - after trim (searched in the bench)
+     - 6.3642 pA
+     - ss
+     - after trim (recorded code)
      - model against the extracted tile
      - met on the schematic
    * - logic_mismatches
@@ -331,7 +331,7 @@ Copied by ``python3 -m choral.results`` from ``signoff run signoff/choral.toml``
      - met
    * - logic_frames
      - at least 4 count
-     - 25 count
+     - 56 count
      - tt
      - no pixel
      - RTL in Icarus
@@ -345,14 +345,14 @@ Copied by ``python3 -m choral.results`` from ``signoff run signoff/choral.toml``
      - met
    * - flow_slack_slow
      - at least 0 ns
-     - 0.6396 ns
+     - 0.6072 ns
      - tt
      - no pixel
      - routed sequencer with its parasitics
      - met
    * - flow_slack_fast
      - at least 0 ns
-     - 0.1561 ns
+     - 0.1451 ns
      - tt
      - no pixel
      - routed sequencer with its parasitics
@@ -366,10 +366,45 @@ Copied by ``python3 -m choral.results`` from ``signoff run signoff/choral.toml``
      - met
    * - swing_linearity
      - at most 5 %
-     - 0.80757 %
+     - 0.78842 %
      - ss
      - code 0
      - extracted tile, column blocks on schematics
+     - met on the schematic
+   * - sleep_read_error
+     - at most 1 %
+     - 0.12162 %
+     - ff
+     - after trim (recorded code)
+     - extracted tile, column blocks on schematics, short column, sequencer RTL in d_cosim
+     - met on the schematic
+   * - supply_step_1n
+     - at most 20 pA
+     - 22.529 pA
+     - ss
+     - after trim (recorded code)
+     - extracted tile, column blocks on schematics, short column
+     - missed on the schematic
+   * - supply_step_2n
+     - at most 20 pA
+     - 22.518 pA
+     - ss
+     - after trim (recorded code)
+     - extracted tile, column blocks on schematics, short column
+     - missed on the schematic
+   * - supply_ripple_1n
+     - at most 20 pA
+     - 4.7086 pA
+     - ff
+     - after trim (recorded code)
+     - extracted tile, column blocks on schematics, short column
+     - met on the schematic
+   * - supply_ripple_2n
+     - at most 20 pA
+     - 4.6721 pA
+     - tt
+     - after trim (recorded code)
+     - extracted tile, column blocks on schematics, short column
      - met on the schematic
 
 .. results:end

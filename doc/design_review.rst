@@ -269,7 +269,9 @@ their own estimates.
      - The frame bench serves the two main-function rows and the column bench is gone. The
        sequencer runs in d_cosim with its clock inside Icarus, and its output changes, known
        from a run of the sequencer alone, are breakpoints of the analog solve; KLU; trtol kept
-       at 7. Three full-column slots, the power-down deck in one of them.
+       at 7. Three full-column slots, the power-down deck in one of them. The frame and model
+       benches take the recorded trim code. ``.ci/run`` on a fresh clone of 004592b took
+       23 min 5 s with at most 14.6 GB in use (README, attempt 3).
      - ``.ci/run`` timed on a fresh clone, with its peak memory, in the README
    * - DR25
      - A sleep-read bench on the readout path alone holds nothing: with no pixel on COL, the
@@ -296,7 +298,7 @@ their own estimates.
      - A budget of 8 min a full-column frame at ff on one core and 3.7 GB: KLU, no clock-rate
        events in the analog solve, xtrtol 7, itl1 300 so that ff's operating point turns to gmin
        stepping early, and a 0.5 us largest step. In run A a frame at ff took 315 to 334 s on one
-       core beside two others, at 3.6 GB.
+       core beside two others, at 3.6 GB; in CI attempt 3, 258 to 270 s at 3.70 GB.
      - ``.ci/run`` timed, with peak memory, in the README; ``full_column`` prints each run's
        start and end
    * - DR28

@@ -44,40 +44,53 @@ noise model.
 
 <!-- results:begin -->
 Copied by `python3 -m choral.results` from the table of `signoff run signoff/choral.toml` of
-2026-12-22, verdict SIGNOFF PASS. Every pixel is the extracted 2x2 tile; the column blocks
+2026-12-23, verdict SIGNOFF OPEN. Every pixel is the extracted 2x2 tile; the column blocks
 are simulated from their schematics, which the sign-off still calls "on the schematic". Items
 still open are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Suppression efficiency after trim, worst of 1, 2, 3 and 5 nA of ambient and of the default and the longest (255-cycle) integration, extracted tile; the code is searched once at 1.8 V, 27 C on the corner's process, as a production tester would, and judged at the corner's own supply and temperature | at least 95 | 98.304 | % | ff | 98.304 | 99.49 | met on the schematic |
-| Magnitude of the systematic residual after trim at 2 nA, as a share of the ambient, with the code searched at 1.8 V, 27 C on the corner's process | at most 2 | 0.81206 | % | ff | 0.16738 | 0.81206 | met on the schematic |
+| Suppression efficiency after trim, worst of 1, 2, 3 and 5 nA of ambient and of the default and the longest (255-cycle) integration, extracted tile; the code is searched once at 1.8 V, 27 C on the corner's process, as a production tester would, and judged at the corner's own supply and temperature | at least 95 | 98.266 | % | ff | 98.266 | 99.398 | met on the schematic |
+| Magnitude of the systematic residual after trim at 2 nA, as a share of the ambient, with the code searched at 1.8 V, 27 C on the corner's process | at most 2 | 0.83058 | % | ff | 0.21885 | 0.83058 | met on the schematic |
 | Distance of the code searched at 1.8 V, 27 C on the corner's process from either end of the 4-bit range | at least 1 | 4 | codes | tt | 4 | 4 | met on the schematic |
-| Suppression efficiency after trim at 2 nA, typical, extracted tile | at least 98.5 | 99.833 | % | tt | 99.833 | 99.833 | met on the schematic (stretch) |
-| Sigma of the residual at 2 nA after trim over mismatch samples, as a share of the ambient | at most 1.5 | 0.15948 | % | tt, sigma of 30 samples | 0.15948 | 0.15948 | met on the schematic |
-| Time for the memorized current to settle within 0.5% of a 0.5 nA ambient, from power-down through the frame's wake and precharge | at most 100 | 68.768 | us | ff | 62.922 | 68.768 | met on the schematic |
-| Wake-up from power-down until the buffer output holds the sample within 1% | at most 2 | 1.1509 | us | ss | 1.0083 | 1.1509 | met on the schematic |
+| Suppression efficiency after trim at 2 nA, typical, extracted tile | at least 98.5 | 99.781 | % | tt | 99.781 | 99.781 | met on the schematic (stretch) |
+| Sigma of the residual at 2 nA after trim over mismatch samples, as a share of the ambient | at most 1.5 | 0.1622 | % | tt, sigma of 30 samples | 0.1622 | 0.1622 | met on the schematic |
+| Time for the memorized current to settle within 0.5% of a 0.5 nA ambient, from power-down through the frame's wake and precharge | at most 100 | 68.999 | us | ff | 63.041 | 68.999 | met on the schematic |
+| Wake-up from power-down until the buffer output presents the held sample within 1%, as a read after a SLEEP frame uses it | at most 2 | 1.1663 | us | ss | 1.0227 | 1.1663 | met on the schematic |
 | Phase margin of the buffer's follower loop into 1 pF, worst over the held sample's range (the slice has no self-biased block; the bias lines' recovery from power-down is shown by the memorize row, which starts from power-down) | at least 55 | 67.428 | deg | ff | 67.428 | 81.428 | met on the schematic |
 | Phase margin of the VRST generator's loop, worst over the loads that the column and its benches give it, idle rows' photocurrent included | at least 55 | 72.644 | deg | tt | 72.644 | 81.4 | met on the schematic |
-| Least margin between the follower output over the full integration swing and the buffer's input range | at least 0 | 261.72 | mV | ss | 261.72 | 261.72 | met on the schematic |
-| Active supply current over a frame of the transistor-level column; the sequencer's share comes from the flow's power report and is added in the datasheet | at most 40 | 13.371 | uA | tt | 13.371 | 13.371 | met on the schematic |
-| Power-down current of the analog column from its supply | at most 1 | 0.20494 | uA | ff | 0.20494 | 0.20494 | met on the schematic |
-| Held signal of a 2 nA beam over 2 nA of memorized ambient against the same beam after a dark memorize, full column | at most 5 | 0.21819 | % | tt | 0.21819 | 0.21819 | met on the schematic |
-| The same signal error over a whole frame with the sequencer in the loop, from power-down to hold | at most 5 | 0.62204 | % | ss | 0.22235 | 0.62204 | met on the schematic |
-| Model residual at 2 nA at the trimmed code against transistors | at most 20 | 6.0724 | pA | tt | 3.9877 | 6.0724 | met on the schematic |
+| Least margin between the follower output over the full integration swing and the buffer's input range | at least 0 | 261.86 | mV | ss | 261.86 | 261.86 | met on the schematic |
+| Active supply current over a whole frame of the transistor-level column at typical, from the frame bench; the sequencer's share comes from the flow's power report and is added in the datasheet | at most 40 | 13.481 | uA | tt | 13.481 | 13.481 | met on the schematic |
+| Power-down current of the analog column from its supply | at most 1 | 0.20495 | uA | ff | 0.20495 | 0.20495 | met on the schematic |
+| Held signal of a 2 nA beam over 2 nA of memorized ambient against the same beam after a dark memorize, full column with the sequencer in the loop | at most 5 | 0.2045 | % | tt | 0.2045 | 0.2045 | met on the schematic |
+| The same signal error over a whole frame with the sequencer in the loop, from power-down to hold | at most 5 | 0.57006 | % | ss | 0.2045 | 0.57006 | met on the schematic |
+| Model residual at 2 nA at the trimmed code against transistors | at most 20 | 6.3642 | pA | ss | 4.0387 | 6.3642 | met on the schematic |
 | Sequencer outputs that differ from the reference model | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Unknown sequencer outputs after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
-| Frames compared with the reference model, over distinct memorize and integrate counts | at least 4 | 25 | count | tt | 25 | 25 | met |
+| Frames compared with the reference model, over distinct memorize and integrate counts | at least 4 | 56 | count | tt | 56 | 56 | met |
 | Routing violations of the sequencer after the stock flow | at most 0 | 0 | count | tt | 0 | 0 | met |
-| Worst setup or hold slack of the sequencer at the slow corner | at least 0 | 0.6396 | ns | tt | 0.6396 | 0.6396 | met |
-| Worst setup or hold slack of the sequencer at the fast corner | at least 0 | 0.1561 | ns | tt | 0.1561 | 0.1561 | met |
+| Worst setup or hold slack of the sequencer at the slow corner | at least 0 | 0.6072 | ns | tt | 0.6072 | 0.6072 | met |
+| Worst setup or hold slack of the sequencer at the fast corner | at least 0 | 0.1451 | ns | tt | 0.1451 | 0.1451 | met |
 | On-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
-| Slope of INT over the top half of a full-scale beam against the bottom half, so that a J branch out of headroom cannot hide in a ratio of two clipped frames; the limit is the specification's 5% signal error | at most 5 | 0.80757 | % | ss | 0.80757 | 0.80757 | met on the schematic |
+| Slope of INT over the top half of a full-scale beam against the bottom half, so that a J branch out of headroom cannot hide in a ratio of two clipped frames; the limit is the specification's 5% signal error | at most 5 | 0.78842 | % | ss | 0.78842 | 0.78842 | met on the schematic |
+| Error of OUT at VALID's rise after a SLEEP frame, 1 ms of power-down and READ, against the sample OUT presented before the sleep, worst of a dark and a full-scale sample, as a share of the full-scale held step | at most 1 | 0.12162 | % | ff | 0.010918 | 0.12162 | met on the schematic |
+| Magnitude of the residual at 1 nA after trim moved by a +20 mV step of VDDA and the photodiode rail at the beam's rising edge, short column with the extracted tile and the reference fed from VDDA | at most 20 | 22.529 | pA | ss | 20.666 | 22.529 | missed on the schematic |
+| Magnitude of the residual at 2 nA after trim moved by a +20 mV step of VDDA and the photodiode rail at the beam's rising edge, short column with the extracted tile and the reference fed from VDDA | at most 20 | 22.518 | pA | ss | 20.729 | 22.518 | missed on the schematic |
+| Magnitude of the residual at 1 nA after trim moved by a 10 mV, 100 kHz ripple of VDDA and the photodiode rail during integration, short column with the extracted tile and the reference fed from VDDA | at most 20 | 4.7086 | pA | ff | 4.6309 | 4.7086 | met on the schematic |
+| Magnitude of the residual at 2 nA after trim moved by a 10 mV, 100 kHz ripple of VDDA and the photodiode rail during integration, short column with the extracted tile and the reference fed from VDDA | at most 20 | 4.6721 | pA | tt | 4.5613 | 4.6721 | met on the schematic |
 <!-- results:end -->
 
 ### CI time and memory
 
-@CI_FINAL@
+`.ci/run` on a fresh clone of commit 004592b beside `../shared`, with an empty HOME and no kit
+variables in the environment (attempt 3 below): 23 min 5 s of wall time on 8 cores, 112 min of
+user time, and at most 14.6 GB in use by the run (the summed proportional set size of its
+processes, sampled every 5 s from its start; 15.1 GB in use on the whole machine at that
+instance, 6.9 min in, with three full-column frames and nine short-column runs going). The
+largest single process is a full-column ngspice at 3.70 GB. The column's sign-off said SIGNOFF
+OPEN: every row was met except the two supply-step rows, which are listed in `signoff/pending`,
+and the four planted faults were caught. The tile's sign-off said SIGNOFF PASS. The results
+table above comes from this run.
 
 Three recorded attempts, each `.ci/run` (the measurement tests, then `signoff run` on the tile
 beside `signoff run` on the column), 8 cores, 23 GB of memory on the machine:
@@ -86,17 +99,19 @@ beside `signoff run` on the column), 8 cores, 23 GB of memory on the machine:
 |---|---|---|---|---|---|
 | 1 (run A) | working tree of a416137, `signoff run signoff/choral.toml` alone, with the crossing record and scratch runs on the same machine | 57 min 34 s, plus 6 min 24 s for the tile's sign-off run apart | not taken | 3.70 GB (an ngspice of the full column) | not taken |
 | 2 | fresh clone of 6983a68 in `/tmp` with an empty HOME (no `../shared` beside it, so the lock check said N/A) | 27 min 8 s | 139 min (520% of one core) | 3.70 GB | 13.97 GB of the machine, sampled every 5 s from minute 10 to the end |
-@CI_ROW3@
+| 3 | fresh clone of 004592b in `/work` beside `../shared`, with an empty HOME (the lock check passed) | 23 min 5 s | 112 min (493% of one core) | 3.70 GB | 14.6 GB by the run, 15.1 GB on the machine, sampled every 5 s from the start |
 
-Where the time goes (attempt 2, from the run folders' file times): the sign-off runs its benches
-in the order of the specification's rows, eight at a time. The trim bench at tt, ss and ff (5.4 to
-6.0 min each) and the 30 mismatch samples (40 to 116 s each) hold the cores for the first 7 min,
-then the memorize, wake, buffer, VRST and swing benches; the frame bench starts at 7.3 min. Its
-nine frames of the full column (5.0 to 5.7 min each, three at a time) and the power-down deck
-(2.4 min) share three full-column slots in four rounds, which end at 24.9 min; the planted faults
-take 2.3 min and the tile's sign-off runs beside the column's. The three slots are set by memory:
-each full-column ngspice holds 3.7 GB, so three hold 11.1 GB and leave the rest of 16 GB to the
-short-column runs (about 0.33 GB each) beside them.
+Where the time goes (attempts 2 and 3, from the run folders' file times; attempt 3's figures in
+brackets): the sign-off runs its benches in the order of the specification's rows, eight at a time.
+The trim bench at tt, ss and ff (5.4 to 6.0 min each [4.3 to 4.5]) and the 30 mismatch samples
+(40 to 116 s each [32 to 85]) hold the cores first, then the memorize, wake, buffer, VRST and swing
+benches; the frame bench starts at 7.3 min [5.9]. Its nine frames of the full column (5.0 to 5.7
+min each [3.8 to 4.7], three at a time) and the power-down deck (2.4 min [2.1]) share three
+full-column slots in four rounds, which end at 24.9 min [20.9]; the planted faults take 2.3 min
+[2.2] and the tile's sign-off runs beside the column's. A frame at ff took 4.3 to 4.5 min on one
+core in attempt 3, against a budget of 8. The three slots are set by memory: each full-column
+ngspice holds 3.7 GB, so three hold 11.1 GB and leave the rest of 16 GB to the short-column runs
+(about 0.33 GB each) beside them; the peak of attempt 3 came with twelve ngspice runs at once.
 
 What changed from attempt 1 to 2: the power-down deck, which took 19 min at ff's operating point
 with the Sparse solver, takes 2.4 min with KLU and itl1 at 300; the frame and model benches take
