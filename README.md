@@ -100,6 +100,7 @@ beside `signoff run` on the column), 8 cores, 23 GB of memory on the machine:
 | 1 (run A) | working tree of a416137, `signoff run signoff/choral.toml` alone, with the crossing record and scratch runs on the same machine | 57 min 34 s, plus 6 min 24 s for the tile's sign-off run apart | not taken | 3.70 GB (an ngspice of the full column) | not taken |
 | 2 | fresh clone of 6983a68 in `/tmp` with an empty HOME (no `../shared` beside it, so the lock check said N/A) | 27 min 8 s | 139 min (520% of one core) | 3.70 GB | 13.97 GB of the machine, sampled every 5 s from minute 10 to the end |
 | 3 | fresh clone of 004592b in `/work` beside `../shared`, with an empty HOME (the lock check passed) | 23 min 5 s | 112 min (493% of one core) | 3.70 GB | 14.6 GB by the run, 15.1 GB on the machine, sampled every 5 s from the start |
+| check after 3 | fresh clone of ccbc4fb (which changed only documents after 004592b), the same way | 25 min 34 s | 127 min | 3.70 GB | 14.5 GB by the run, 14.9 GB on the machine, sampled every 5 s from the start |
 
 Where the time goes (attempts 2 and 3, from the run folders' file times; attempt 3's figures in
 brackets): the sign-off runs its benches in the order of the specification's rows, eight at a time.
@@ -111,7 +112,8 @@ full-column slots in four rounds, which end at 24.9 min [20.9]; the planted faul
 [2.2] and the tile's sign-off runs beside the column's. A frame at ff took 4.3 to 4.5 min on one
 core in attempt 3, against a budget of 8. The three slots are set by memory: each full-column
 ngspice holds 3.7 GB, so three hold 11.1 GB and leave the rest of 16 GB to the short-column runs
-(about 0.33 GB each) beside them; the peak of attempt 3 came with twelve ngspice runs at once.
+(about 0.33 GB each) beside them; the peak of attempt 3 came with twelve ngspice runs at once. The same tree ran in 23 to 26 min
+on this machine, so the margin to 30 min is 4 to 7 min.
 
 What changed from attempt 1 to 2: the power-down deck, which took 19 min at ff's operating point
 with the Sparse solver, takes 2.4 min with KLU and itl1 at 300; the frame and model benches take
