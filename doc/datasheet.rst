@@ -14,7 +14,11 @@ the column blocks are simulated from their schematics with their junction areas.
 its RTL, compiled by Icarus, in ngspice's d_cosim in the frame bench, and its routed layout in the
 flow bench. "Bench X" means the bench X of ``signoff run signoff/choral.toml`` (or
 ``signoff/tile.toml`` for the tile) in the run of ``.ci/run`` from a fresh clone that the README's
-results come from, at the corner given. "Trimmed" means at the code that the trim search found at
+results come from (attempt 3 in the README: ``.ci/run`` on a fresh clone of commit 004592b), at
+the corner given. "Run A" is the earlier ``signoff run signoff/choral.toml`` in the working tree of
+commit a416137 (attempt 1 in the README); the figures cited from it for the trim, mismatch,
+memorize, wake, frame, sleep-read, supply, power-down, model, logic and flow benches are the same
+in attempt 3 at the digits printed here. "Trimmed" means at the code that the trim search found at
 1.8 V, 27 C on that corner's process. Figures of the error model say so, and its noise figures are
 estimates from ``.noise``.
 

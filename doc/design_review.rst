@@ -206,7 +206,10 @@ Review of the signed-off column
 The signed-off column was reviewed for where it passed only because a bench was easier than the
 product (DR20 to DR24), and the plan change that answers them once more (DR25 to DR29). The
 failing cases' figures are the reviewers', from the CI run's waveforms, the project's records or
-their own estimates.
+their own estimates. The fixes' figures name their runs: "run A" is ``signoff run
+signoff/choral.toml`` in the working tree of commit a416137, and "CI attempt 3" is ``.ci/run`` on
+a fresh clone of 004592b (both in the README); every pixel in them is the extracted tile and the
+column blocks are on their schematics.
 
 .. list-table::
    :header-rows: 1

@@ -84,7 +84,7 @@ Column bias and column load
 
 - **A supply step moves the residual through J's bias lines.** A +20 mV step of VDDA at BEAM's
   rise moved the residual at 1 and 2 nA by 20.7 to 22.5 pA against the 20 pA rows (supply bench,
-  run A). The held gate moves by 1 uV; the move is J's: VBC follows the step with a tail of 3 to 5 us
+  run A: ``signoff run`` in the working tree of a416137, extracted tile; the same in CI attempt 3). The held gate moves by 1 uV; the move is J's: VBC follows the step with a tail of 3 to 5 us
   (its generator's two series 1/6 pfets at about 90 nA are the likely slow part, an estimate), the J line IB follows VBC, and J
   charges both inside the integration window. A capacitor from VBC to VDDA helped little (5 pF:
   18.0 pA) and one from IB to VDDA broke the trim (1 pF: the residual at 2 nA moved from -4.4 to

@@ -129,7 +129,7 @@ row at tt moves by less than a tenth of its margin when the tolerances are ten t
 
 ![A whole frame with the sequencer in the loop at tt](doc/plots/frame.png)
 
-The frame bench's frame with a 2 nA beam after a dark memorize (extracted tile, tt): OUT and INT of
+The frame bench's frame with a 2 nA beam after a dark memorize (extracted tile, tt, run A: the sign-off run in the working tree of a416137, drawn by `make datasheet`): OUT and INT of
 the selected row above, the sequencer's outputs below. The sequencer runs in ngspice's d_cosim and
 drives the phase driver through bridges with 1 ns edges and 1 kohm.
 
