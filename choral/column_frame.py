@@ -37,19 +37,28 @@ def progress_lines(text):
     return [line for line in lines if line.endswith(": started") or ": ended after " in line]
 
 
-def follow(process, log, out=sys.stdout, poll=2.0):
+def follow(process, log, out=sys.stdout, poll=2.0, since=None):
     """Wait for process, printing each start or end line as the bench writes it to log; return
-    the process's exit status. A log that shrinks belongs to a new run and is read from its start."""
-    shown = 0
+    the process's exit status. A log last written before since (the run's start, by default the
+    call) is a former run's and is not read. A log that is a new file (another inode) belongs to a
+    new run and is read from its start; one that is shorter than before is being rewritten, and
+    its lines already shown are not shown again."""
+    since = time.time() if since is None else since
+    shown, identity = 0, None
     while True:
         finished = process.poll() is not None
-        text = log.read_text(errors="replace") if log.is_file() else ""
-        lines = progress_lines(text)
-        if len(lines) < shown:
-            shown = 0
-        for line in lines[shown:]:
-            print(f"frame {line}", file=out, flush=True)
-        shown = len(lines)
+        try:
+            status = log.stat()
+            text = log.read_text(errors="replace") if status.st_mtime >= since - 1.0 else ""
+        except FileNotFoundError:
+            status, text = None, ""
+        if text:
+            if (status.st_dev, status.st_ino) != identity:
+                shown, identity = 0, (status.st_dev, status.st_ino)
+            lines = progress_lines(text)
+            for line in lines[shown:]:
+                print(f"frame {line}", file=out, flush=True)
+            shown = max(shown, len(lines))
         if finished:
             return process.returncode
         time.sleep(poll)
@@ -63,8 +72,9 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     if not options.reuse:
+        start = time.time()
         process = subprocess.Popen(["signoff", "sim", options.config, "frame", "--corner", "tt"], cwd=ROOT)
-        status = follow(process, RUN_LOG)
+        status = follow(process, RUN_LOG, since=start)
         if status != 0:
             return status
     runs = sorted((ROOT / "build" / "signoff").glob("*/spec/frame/tt"), key=lambda path: path.stat().st_mtime)

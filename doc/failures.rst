@@ -319,3 +319,10 @@ Measurement
   ``search_header.spice``, which matched the glob for search folders; only folders named
   ``search_NN`` count now, and a search whose tight run failed is listed as not run (tests in
   ``tests/test_tolerance.py``).
+- **make frame's progress lines printed twice.** ``choral.column_frame.follow`` took a log with
+  fewer progress lines than it had shown for a new run's log and printed them again from the
+  start. A log caught in the middle of a rewrite (truncated, then written) therefore repeated a
+  line: the test that rewrites its log failed once in a CI run of 467c4b0 after passing in every
+  earlier run. Fix: a new run's log is a new file (the sign-off empties its run folder), so only a
+  change of inode restarts the count, a shorter log just waits, and a log last written before the
+  run started is not read at all (``tests/test_column_frame.py``).

@@ -1,4 +1,5 @@
 import io
+import os
 import subprocess
 import sys
 
@@ -29,3 +30,30 @@ def test_a_failed_bench_returns_its_status_and_a_missing_log_prints_nothing(tmp_
     out = io.StringIO()
     assert column_frame.follow(process, tmp_path / "none.log", out=out, poll=0.05) == 3
     assert out.getvalue() == ""
+
+
+def test_a_former_runs_log_is_not_printed(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("dark: started\ndark: ended after 5 s\n")
+    os.utime(log, (0, 0))
+    process = subprocess.Popen([sys.executable, "-c", "pass"])
+    out = io.StringIO()
+    assert column_frame.follow(process, log, out=out, poll=0.05) == 0
+    assert out.getvalue() == ""
+
+
+def test_a_new_log_file_is_read_from_its_start(tmp_path):
+    log = tmp_path / "command.log"
+    writer = ("import os, time, pathlib\n"
+              f"log = pathlib.Path({str(log)!r})\n"
+              "log.write_text('dark: started\\ndark: ended after 5 s\\n')\n"
+              "time.sleep(0.3)\n"
+              "new = log.with_name('new.log')\n"
+              "new.write_text('half: started\\n')\n"
+              "os.replace(new, log)\n"
+              "time.sleep(0.3)\n")
+    process = subprocess.Popen([sys.executable, "-c", writer])
+    out = io.StringIO()
+    assert column_frame.follow(process, log, out=out, poll=0.05) == 0
+    assert out.getvalue().splitlines() == ["frame dark: started", "frame dark: ended after 5 s",
+                                           "frame half: started"]
