@@ -1,8 +1,9 @@
-CHORAL memorize: memorization of 0.5 nA from power-down in one pixel of the tile, and the gate droop over 255 cycles
+CHORAL memorize: memorization of 0.5 nA in one pixel of the tile, timed from the start of memorize in a frame from power-down, and the gate droop over 255 cycles
 * The operating point is taken in power-down. Wake and precharge follow with the phase inputs of
 * the frame, then memorize 0.5 nA for 150 us and 0.5 nA plus 0.5% for 100 us more. The gate's
-* move for that 0.5% step is the settling band. Then the switch opens and the gate holds for
-* 255 cycles with X at VRST.
+* move for that 0.5% step is the settling band, and the settling time counts from t_mem, when SUB
+* opens, 8 us after PD falls. Then the switch opens and the gate holds for 255 cycles with X at
+* VRST.
 
 .include $ROOT/benches/reference.inc
 .param t_wake=1u t_pre=7u t_mem=9u t_step=159u t_samp=259u t_conn=260u t_end=517u t_edge=5n

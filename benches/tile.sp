@@ -1,4 +1,4 @@
-CHORAL tile: memorization of 0.5 nA in each pixel of the tile, from power-down
+CHORAL tile: memorization of 0.5 nA in each pixel of the tile, timed from the start of memorize in a frame from power-down
 * PD is high at the operating point and falls at t_wake. Wake holds every phase input idle for
 * six cycles, precharge raises SAMP and SELJ for two, and memorize starts at t_mem. The gate's
 * move for a 0.5% step of the ambient at t_step is the settling band. Rows share their column's

@@ -140,7 +140,7 @@ starts from it.
      - 2
      - SAMP and SELJ rise; RST and SUB hold X and the memory gate near VRST
    * - memorize
-     - MEM_COUNT (60 in the benches)
+     - MEM_COUNT (60 in the benches; at least 70 for 0.5 nA to settle within 0.5%)
      - SUB opens; the memory settles to J plus the ambient
    * - sample
      - 1
@@ -413,10 +413,10 @@ Copied by ``python3 -m choral.results`` from ``signoff run signoff/choral.toml``
 
 .. results:end
 
-That run is the fresh-clone CI run of commit 0252d29 (``.ci/run``, empty HOME, 61 min of wall
-time on 8 cores), in which ``signoff run`` said SIGNOFF PASS for this configuration and for
-``signoff/tile.toml``. Every figure below that names a bench comes from it unless it says
-otherwise.
+That run is the fresh-clone CI run of commit 004592b (attempt 3 in the README), in which
+``signoff run`` said SIGNOFF OPEN for this configuration, with the two supply-step rows missed and
+listed in ``signoff/pending``, and SIGNOFF PASS for ``signoff/tile.toml``. Every figure below that
+names a bench comes from it unless it says otherwise.
 
 Main function
 -------------
@@ -801,7 +801,7 @@ Memory, wake-up and bias
      - ss
      - ff
      - Limit
-   * - Memorize settling within 0.5% of 0.5 nA, from power-down
+   * - Memorize settling within 0.5% of 0.5 nA, from the start of memorize (frame from power-down)
      - 66.9 us
      - 63.0 us
      - 69.0 us
@@ -939,7 +939,7 @@ Pixel tile
      - 48 x 40 um (1920 um2)
    * - Extracted wiring capacitance of the tile
      - 380 fF
-   * - Memorization of 0.5 nA from power-down, worst of the four pixels
+   * - Memorization of 0.5 nA, from the start of memorize (frame from power-down), worst of the four pixels
      - 67.2 us (tt), 63.3 us (ss), 69.3 us (ff), limit 100 us
 
 Source: ``signoff run signoff/tile.toml`` of c71b50d's tile with MLC's wells on VCN, SIGNOFF PASS

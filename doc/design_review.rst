@@ -113,8 +113,8 @@ sequencer and was mended with it.
        corner's supply and temperature, code at the corner printed for the record);
        ``make crossings``
    * - DR10
-     - Memorization from power-down took 125 us at ss, because the nA bias lines floated in
-       power-down and a few nA recharged them after wake.
+     - Memorization took 125 us at ss from the start of memorize, in a frame from power-down,
+       because the nA bias lines floated in power-down and a few nA recharged them after wake.
      - blocker
      - Every bias line sits at a rail through power-down and is pulled hard towards its level at
        wake: VBP from a 20-unit diode at 1 uA, VBC and VCN from 20-unit replicas at about
@@ -320,3 +320,9 @@ column blocks are on their schematics.
        states the longest sleep that keeps a read within 1% at 70 C. In run A the read after 1 ms is within 0.12% at
        ff, so the longest sleep within 1% there is about 8 ms.
      - ``sleep_read`` bench (project row ``sleep_read_error``); datasheet
+   * - DR30
+     - Settling labelled "from power-down" leads a user to take off wake and precharge, set
+       MEM_COUNT near 61, and sample 0.5 nA unsettled.
+     - minor
+     - Timed from SUB opening, so labelled; MEM_COUNT at least 70.
+     - ``memorize``, ``tile`` benches; datasheet

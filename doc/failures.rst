@@ -65,8 +65,8 @@ Column bias and column load
 
 - **Bias lines floated in power-down.** VTRIM on its decap, IB, VBC and the cascode replica
   floated in power-down, so the operating point in power-down failed at ss and sf, 1.62 V, 0 C,
-  and memorization from power-down took 104 to 125 us. Every line is now held at a rail in
-  power-down and pulled hard towards its level at wake.
+  and memorization in a frame from power-down took 104 to 125 us from the start of memorize.
+  Every line is now held at a rail in power-down and pulled hard towards its level at wake.
 - **Series stack carried more than its length ratio.** A stack of 10 series units gave 6.65 nA
   against an ideal 4.93 nA at every unit size tried. The count was set from simulation: 14 units.
 - **Power-down current rose to 2.37 uA at ff** with VTRIM held at VDD, through the phase

@@ -55,7 +55,7 @@ still open are listed in `signoff/pending`.
 | Distance of the code searched at 1.8 V, 27 C on the corner's process from either end of the 4-bit range | at least 1 | 4 | codes | tt | 4 | 4 | met on the schematic |
 | Suppression efficiency after trim at 2 nA, typical, extracted tile | at least 98.5 | 99.781 | % | tt | 99.781 | 99.781 | met on the schematic (stretch) |
 | Sigma of the residual at 2 nA after trim over mismatch samples, as a share of the ambient | at most 1.5 | 0.1622 | % | tt, sigma of 30 samples | 0.1622 | 0.1622 | met on the schematic |
-| Time for the memorized current to settle within 0.5% of a 0.5 nA ambient, from power-down through the frame's wake and precharge | at most 100 | 68.999 | us | ff | 63.041 | 68.999 | met on the schematic |
+| Time from the start of memorize (SUB opening) for the memorized current to settle within 0.5% of a 0.5 nA ambient, in a frame that starts from power-down with its wake and precharge | at most 100 | 68.999 | us | ff | 63.041 | 68.999 | met on the schematic |
 | Wake-up from power-down until the buffer output presents the held sample within 1%, as a read after a SLEEP frame uses it | at most 2 | 1.1663 | us | ss | 1.0227 | 1.1663 | met on the schematic |
 | Phase margin of the buffer's follower loop into 1 pF, worst over the held sample's range (the slice has no self-biased block; the bias lines' recovery from power-down is shown by the memorize row, which starts from power-down) | at least 55 | 67.428 | deg | ff | 67.428 | 81.428 | met on the schematic |
 | Phase margin of the VRST generator's loop, worst over the loads that the column and its benches give it, idle rows' photocurrent included | at least 55 | 72.644 | deg | tt | 72.644 | 81.4 | met on the schematic |
