@@ -141,7 +141,9 @@ starts from it.
      - SAMP and SELJ rise; RST and SUB hold X and the memory gate near VRST
    * - memorize
      - MEM_COUNT (60 in the benches; at least 70 for 0.5 nA to settle within 0.5%)
-     - SUB opens; the memory settles to J plus the ambient
+     - SUB opens; the memory settles to J plus the ambient (0.5 nA within 0.5% in 69.0 us at ff,
+       the worst corner, from the start of memorize: memorize bench, run A, extracted tile,
+       column blocks on schematics)
    * - sample
      - 1
      - SAMP falls, DUMF and the selected DUM[k] rise on the same edge
