@@ -101,6 +101,13 @@ beside `signoff run` on the column), 8 cores, 23 GB of memory on the machine:
 | 2 | fresh clone of 6983a68 in `/tmp` with an empty HOME (no `../shared` beside it, so the lock check said N/A) | 27 min 8 s | 139 min (520% of one core) | 3.70 GB | 13.97 GB of the machine, sampled every 5 s from minute 10 to the end |
 | 3 | fresh clone of 004592b in `/work` beside `../shared`, with an empty HOME (the lock check passed) | 23 min 5 s | 112 min (493% of one core) | 3.70 GB | 14.6 GB by the run, 15.1 GB on the machine, sampled every 5 s from the start |
 | check after 3 | fresh clone of ccbc4fb (which changed only documents after 004592b), the same way | 25 min 34 s | 127 min | 3.70 GB | 14.5 GB by the run, 14.9 GB on the machine, sampled every 5 s from the start |
+| check of 589f938 | fresh clone of 589f938 (documents and comments only after a5c1242) in `/tmp` with `../shared` linked beside it, empty HOME, timed with GNU time | 19 min 39 s | not taken | 3.70 GB (GNU time's largest resident set) | not taken |
+| check of 29ae5f7 | fresh clone of 29ae5f7 (one datasheet cell after 589f938), the same way, without GNU time | 21 min 37 s | not taken | not taken | 14.6 GB by the run (summed PSS of its session), 15.1 GB on the machine, 5.3 min in, sampled every 5 s from the start |
+
+In both checks of 589f938 and 29ae5f7 the column's sign-off said SIGNOFF OPEN with the same two
+supply-step rows missed (22.529 and 22.518 pA at ss, as in the table above) and the four planted
+faults caught, and the tile's said SIGNOFF PASS; their other figures were not compared with the
+table.
 
 Where the time goes (attempts 2 and 3, from the run folders' file times; attempt 3's figures in
 brackets): the sign-off runs its benches in the order of the specification's rows, eight at a time.
